@@ -1,0 +1,253 @@
+# Netlist reader
+
+namespace eval netlist {
+    variable models {sg13_lv_nmos n sg13_lv_pmos p}
+}
+
+# Scale a SPICE number with its suffix to microns
+proc netlist::microns {text} {
+    set text [string tolower $text]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "bad number '$text'"
+    }
+    set scale [dict create "" 1e6 m 1e3 u 1.0 n 1e-3 p 1e-6 f 1e-9 meg 1e12 k 1e9]
+    set unit [regsub {^(meg|[munpfk])?.*$} $suffix {\1}]
+    if {![dict exists $scale $unit]} {
+        error "bad unit in '$text'"
+    }
+    return [expr {$mantissa * [dict get $scale $unit]}]
+}
+
+# Join continuation lines and drop comments
+proc netlist::logical_lines {text} {
+    set lines {}
+    set number 0
+    foreach raw [split $text "\n"] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s*;.*$} $line {} line
+        regsub {\s*\$\s.*$} $line {} line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "line $number: continuation with nothing before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# Collect subcircuit definitions
+proc netlist::subcircuits {text} {
+    set result [dict create]
+    set current ""
+    foreach entry [logical_lines $text] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {$current ne ""} {
+                error "line $number: .subckt inside $current"
+            }
+            if {[llength $words] < 2} {
+                error "line $number: .subckt without a name"
+            }
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            dict set result $current [dict create ports $ports lines {}]
+        } elseif {$keyword eq ".ends"} {
+            if {$current eq ""} {
+                error "line $number: .ends without .subckt"
+            }
+            set current ""
+        } elseif {$current ne ""} {
+            dict with result $current {
+                lappend lines [list $number $line]
+            }
+        } elseif {[string index $keyword 0] ne "."} {
+            error "line $number: element outside a subcircuit: $line"
+        }
+    }
+    if {$current ne ""} {
+        error "subcircuit $current has no .ends"
+    }
+    return $result
+}
+
+# Expand one subcircuit into flat devices
+proc netlist::expand {subcircuits name prefix mapping depth} {
+    variable models
+    if {$depth > 16} {
+        error "subcircuit nesting deeper than 16 at $name"
+    }
+    set devices {}
+    foreach entry [dict get $subcircuits $name lines] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set element [lindex $words 0]
+        set kind [string tolower [string index $element 0]]
+        if {[string index $kind 0] eq "."} {
+            continue
+        }
+        if {$kind ni {m x}} {
+            error "line $number: element $element is not a MOSFET or a subcircuit"
+        }
+        set nodes {}
+        set params [dict create]
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } elseif {[dict size $params]} {
+                error "line $number: node $word after parameters"
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set local [list]
+        foreach node $nodes {
+            lappend local [netlist::map_net $node $prefix $mapping]
+        }
+        set instance "$prefix$element"
+        if {[dict exists $models $model]} {
+            if {[llength $local] != 4} {
+                error "line $number: $element has [llength $local] terminals, not 4"
+            }
+            foreach key {w l} {
+                if {![dict exists $params $key]} {
+                    error "line $number: $element has no $key"
+                }
+            }
+            set device [dict create name $instance type [dict get $models $model] model $model]
+            foreach terminal {d g s b} node $local {
+                dict set device $terminal $node
+            }
+            if {[catch {
+                dict set device w [microns [dict get $params w]]
+                dict set device l [microns [dict get $params l]]
+            } message]} {
+                error "line $number: $element: $message"
+            }
+            foreach key {ng m} {
+                set value 1
+                if {[dict exists $params $key]} {
+                    set value [dict get $params $key]
+                }
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "line $number: $element has $key=$value"
+                }
+                dict set device $key $value
+            }
+            lappend devices $device
+        } elseif {[dict exists $subcircuits $model]} {
+            set ports [dict get $subcircuits $model ports]
+            if {[llength $ports] != [llength $local]} {
+                error "line $number: $element connects [llength $local] nets to $model, which has [llength $ports] ports"
+            }
+            set inner [dict create]
+            foreach port $ports net $local {
+                dict set inner $port $net
+            }
+            lappend devices {*}[expand $subcircuits $model "${instance}_" $inner [expr {$depth + 1}]]
+        } else {
+            error "line $number: unknown model $model in $element"
+        }
+    }
+    return $devices
+}
+
+# Name a net as seen from the top
+proc netlist::map_net {node prefix mapping} {
+    if {[dict exists $mapping $node]} {
+        return [dict get $mapping $node]
+    }
+    if {$prefix eq ""} {
+        return $node
+    }
+    return "$prefix$node"
+}
+
+# Read and check one cell
+proc netlist::read {path cell} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set subcircuits [subcircuits $text]
+    if {![dict exists $subcircuits $cell]} {
+        error "$path has no .subckt $cell"
+    }
+    set ports [dict get $subcircuits $cell ports]
+    if {![llength $ports]} {
+        error "$cell has no ports"
+    }
+    set mapping [dict create]
+    foreach port $ports {
+        dict set mapping $port $port
+    }
+    set devices [expand $subcircuits $cell "" $mapping 0]
+    if {![llength $devices]} {
+        error "$cell has no devices"
+    }
+    check $ports $devices
+    return [dict create cell $cell ports $ports devices $devices]
+}
+
+# Reject what the synthesiser cannot draw
+proc netlist::check {ports devices} {
+    set minimum $rules::value(Act_a)
+    set length $rules::value(Gat_a)
+    set diffusion [dict create]
+    set seen [dict create]
+    foreach device $devices {
+        set name [dict get $device name]
+        if {[dict get $device w] < $minimum - 1e-9} {
+            error "$name: width [dict get $device w] um is below the kit's minimum of $minimum um"
+        }
+        if {abs([dict get $device l] - $length) > 1e-9} {
+            error "$name: length [dict get $device l] um is not the drawn length of $length um"
+        }
+        set bulk [expr {[dict get $device type] eq "n" ? "VSS" : "VDD"}]
+        if {[dict get $device b] ne $bulk} {
+            error "$name: bulk is [dict get $device b], not $bulk"
+        }
+        foreach terminal {d s} {
+            dict set diffusion [dict get $device $terminal] 1
+        }
+        foreach terminal {d g s b} {
+            dict set seen [dict get $device $terminal] 1
+        }
+    }
+    foreach device $devices {
+        set gate [dict get $device g]
+        if {![dict exists $diffusion $gate] && $gate ni $ports} {
+            error "[dict get $device name]: gate net $gate floats"
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $seen $port]} {
+            error "port $port has no device"
+        }
+    }
+    foreach supply {VDD VSS} {
+        if {$supply ni $ports} {
+            error "port $supply is missing"
+        }
+    }
+}

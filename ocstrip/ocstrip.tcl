@@ -1,0 +1,176 @@
+# ocstrip cell synthesiser
+
+namespace eval ocs {
+    variable widen 6
+    variable stage start
+}
+
+proc ocs::source_all {root} {
+    foreach file {tech/rules.tcl tech/template.tcl ocstrip/netlist.tcl ocstrip/fold.tcl
+        ocstrip/order.tcl ocstrip/place.tcl ocstrip/route.tcl ocstrip/draw.tcl ocstrip/write.tcl} {
+        uplevel #0 [list source [file join $root $file]]
+    }
+}
+
+proc ocs::in_stage {name script} {
+    variable stage
+    set stage $name
+    uplevel 1 $script
+}
+
+# Port directions: outputs reach a diffusion
+proc ocs::directions {ports devices} {
+    set result [dict create]
+    foreach port $ports {
+        dict set result $port input
+    }
+    foreach device $devices {
+        foreach terminal {d s} {
+            set net [dict get $device $terminal]
+            if {[dict exists $result $net]} {
+                dict set result $net output
+            }
+        }
+    }
+    return $result
+}
+
+# Place and route the candidate orders, widening by one column at the congestion when none routes
+proc ocs::place_and_route {candidates uses ports} {
+    variable widen
+    set gaps [lrepeat [llength $candidates] {}]
+    for {set attempt 0} {$attempt <= $widen} {incr attempt} {
+        set index 0
+        foreach candidate $candidates {
+            set columns [dict get $candidate columns]
+            set layout [place::layout $columns $uses [lindex $gaps $index]]
+            set result [route::run $layout $ports]
+            if {[dict get $result ok]} {
+                return [list $candidate $layout $result $attempt]
+            }
+            lset gaps $index [concat [lindex $gaps $index] [widen_at $layout $result [lindex $gaps $index]]]
+            incr index
+        }
+    }
+    set detail [dict get $result failed]
+    if {$detail eq ""} {
+        set detail "[llength [dict get $result congested]] shared nodes"
+    }
+    error "routing failed for [llength $candidates] orders after [dict get $result passes] passes and $widen added columns ($detail)"
+}
+
+# Column before which to add a site: the one nearest the congestion
+proc ocs::widen_at {layout result gaps} {
+    set positions [dict get $layout positions]
+    set sites {}
+    foreach node [dict get $result congested] {
+        lappend sites [lindex [split $node ,] 1]
+    }
+    if {![llength $sites]} {
+        set sites [lindex $positions [expr {[llength $positions] / 2}]]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$sites] / double([llength $sites])}]
+    set gap 0
+    for {set index 0} {$index < [llength $positions]} {incr index} {
+        if {[lindex $positions $index] <= $mean} {
+            set gap $index
+        }
+    }
+    if {$gap in $gaps} {
+        set gap [expr {($gap + [llength $gaps]) % [llength $positions]}]
+    }
+    return $gap
+}
+
+# Build one cell from its netlist into the build folder
+proc ocs::run {root cell netlistPath buildDir} {
+    set buildDir [file normalize $buildDir]
+    source_all $root
+    set grid [place::derive]
+
+    in_stage netlist {
+        set netlist [netlist::read $netlistPath $cell]
+    }
+    set ports [dict get $netlist ports]
+    set devices [dict get $netlist devices]
+    in_stage fold {
+        set fingers [fold::fingers $devices [place::limits]]
+    }
+    in_stage order {
+        set ordered [order::run $fingers $ports]
+    }
+    in_stage route {
+        lassign [place_and_route [dict get $ordered candidates] [dict get $ordered uses] $ports] chosen layout result widened
+        set result [route::fill_contacts $result $layout]
+    }
+    in_stage draw {
+        set shapes [draw::shapes $layout $result]
+        set small [draw::small_islands $shapes]
+        if {[llength $small]} {
+            error "Metal1 island at [lindex $small 0 0] has [format %.4f [lindex $small 0 1]] um2, under M1_d"
+        }
+    }
+
+    in_stage write {
+        set temp [file join $buildDir tmp ocstrip.$cell]
+        file delete -force $temp
+        file mkdir $temp
+        set width [dict get $layout width]
+        set here [pwd]
+        cd $temp
+        load $cell -silent
+        draw::paint_all $shapes
+        write::ports $ports $width [dict get $result routes] [directions $ports $devices]
+        property FIXED_BBOX "0 0 [expr {$width * $template::value(site_width)}] $template::value(row_height)"
+        property LEFsite CoreSite
+        property LEFclass CORE
+        property LEFsymmetry "X Y"
+        save $cell
+        write::patch_mag [file join $temp $cell.mag] $width
+        flush $cell
+        gds write $cell.gds
+        lef write $cell
+        cd $here
+
+        set order {}
+        foreach column [dict get $layout columns] x [dict get $layout positions] {
+            set line "site $x gate [dict get $column gate]"
+            foreach type {p n} {
+                set finger [dict get $column $type]
+                if {$finger ne ""} {
+                    append line " $type [dict get $finger device] [dict get $finger left]|[dict get $finger right]"
+                }
+            }
+            lappend order $line
+        }
+        write::report [file join $temp $cell.order] [dict create cell $cell \
+            transistors [llength $devices] fingers [llength $fingers] \
+            columns [llength [dict get $layout columns]] breaks [dict get $chosen breaks] \
+            width_sites $width routing_passes [dict get $result passes] widened $widened order $order]
+
+        foreach {name folder} {mag mag gds gds lef lef order report} {
+            if {![file exists [file join $temp $cell.$name]]} {
+                error "Magic wrote no $cell.$name"
+            }
+        }
+        foreach {name folder} {mag mag gds gds lef lef order report} {
+            file mkdir [file join $buildDir $folder]
+            file rename -force [file join $temp $cell.$name] [file join $buildDir $folder $cell.$name]
+        }
+        file delete -force $temp
+    }
+    puts "ocstrip: $cell: [llength $devices] transistors, [dict get $chosen breaks] breaks, $width sites, [dict get $result passes] routing passes"
+}
+
+# Entry from Magic: ocs_args holds cell, netlist and build folder
+if {[info exists ocs_args]} {
+    lassign $ocs_args ocsCell ocsNetlist ocsBuild
+    set ocsRoot [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {ocs::run $ocsRoot $ocsCell $ocsNetlist $ocsBuild} message]} {
+        puts stderr "ocstrip: $ocsCell: $ocs::stage: $message"
+        if {[info exists ::env(OCS_DEBUG)]} {puts stderr $::errorInfo}
+        catch {file delete -force [file join $ocsBuild tmp ocstrip.$ocsCell]}
+        exit 1
+    }
+    quit -noprompt
+}

@@ -1,0 +1,322 @@
+# Pairing and ordering
+
+namespace eval order {
+    variable seed 4242
+    variable tries 48
+    variable sweeps 24
+    variable keep 8
+}
+
+# Pair P and N fingers that share a gate net
+proc order::pair {fingers} {
+    set byGate [dict create]
+    foreach finger $fingers {
+        dict lappend byGate "[dict get $finger g] [dict get $finger type]" $finger
+    }
+    set columns {}
+    set gates {}
+    foreach finger $fingers {
+        set gate [dict get $finger g]
+        if {$gate ni $gates} {
+            lappend gates $gate
+        }
+    }
+    foreach gate $gates {
+        set pList [expr {[dict exists $byGate "$gate p"] ? [dict get $byGate "$gate p"] : {}}]
+        set nList [expr {[dict exists $byGate "$gate n"] ? [dict get $byGate "$gate n"] : {}}]
+        set count [expr {max([llength $pList], [llength $nList])}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend columns [dict create gate $gate p [lindex $pList $index] n [lindex $nList $index]]
+        }
+    }
+    return $columns
+}
+
+# Count terminals of each net to tell shared nodes that need a contact
+proc order::net_uses {fingers ports} {
+    set uses [dict create]
+    foreach finger $fingers {
+        foreach terminal {d s g} {
+            dict incr uses [dict get $finger $terminal]
+        }
+    }
+    foreach port $ports {
+        dict incr uses $port 2
+    }
+    return $uses
+}
+
+# Best orientation of one row by dynamic programming
+proc order::row_orient {columns type} {
+    set sequence {}
+    set position 0
+    foreach column $columns {
+        set finger [dict get $column $type]
+        if {$finger ne ""} {
+            lappend sequence [list $position $finger]
+        }
+        incr position
+    }
+    if {![llength $sequence]} {
+        return [list 0 {}]
+    }
+    # cost and back pointer for each orientation: 0 has d on the left
+    set layers {}
+    lassign [lindex $sequence 0] lastPosition lastFinger
+    set costs [list 0 0]
+    lappend layers [list {} {}]
+    foreach item [lrange $sequence 1 end] {
+        lassign $item itemPosition finger
+        set newCosts {}
+        set back {}
+        foreach orient {0 1} {
+            set left [dict get $finger [expr {$orient ? "s" : "d"}]]
+            set best ""
+            set bestFrom 0
+            foreach from {0 1} {
+                set right [dict get $lastFinger [expr {$from ? "d" : "s"}]]
+                set shared [expr {$itemPosition == $lastPosition + 1 && $right eq $left
+                    && [dict get $finger w] == [dict get $lastFinger w]}]
+                set cost [expr {[lindex $costs $from] + ($shared ? 0 : 1)}]
+                if {$best eq "" || $cost < $best} {
+                    set best $cost
+                    set bestFrom $from
+                }
+            }
+            lappend newCosts $best
+            lappend back $bestFrom
+        }
+        set costs $newCosts
+        lappend layers $back
+        set lastPosition $itemPosition
+        set lastFinger $finger
+    }
+    set orient [expr {[lindex $costs 1] < [lindex $costs 0] ? 1 : 0}]
+    set breaks [lindex $costs $orient]
+    set orients [list $orient]
+    for {set index [expr {[llength $layers] - 1}]} {$index > 0} {incr index -1} {
+        set orient [lindex $layers $index $orient]
+        set orients [linsert $orients 0 $orient]
+    }
+    set result {}
+    foreach item $sequence orient $orients {
+        lassign $item itemPosition finger
+        if {$orient} {
+            dict set finger left [dict get $finger s]
+            dict set finger right [dict get $finger d]
+        } else {
+            dict set finger left [dict get $finger d]
+            dict set finger right [dict get $finger s]
+        }
+        lappend result $itemPosition $finger
+    }
+    return [list $breaks $result]
+}
+
+# Orient both rows of an order and count its breaks
+proc order::orient {columns} {
+    lassign [row_orient $columns p] pBreaks pFingers
+    lassign [row_orient $columns n] nBreaks nFingers
+    set oriented $columns
+    foreach {position finger} $pFingers {
+        lset oriented $position [dict replace [lindex $oriented $position] p $finger]
+    }
+    foreach {position finger} $nFingers {
+        lset oriented $position [dict replace [lindex $oriented $position] n $finger]
+    }
+    return [list [expr {$pBreaks + $nBreaks}] $oriented]
+}
+
+# Score an order: breaks, then width, then net span
+proc order::score {columns uses ports} {
+    lassign [orient $columns] breaks oriented
+    set sites [place::width [place::positions $oriented $uses]]
+    set first [dict create]
+    set last [dict create]
+    set position 0
+    foreach column $oriented {
+        foreach type {p n} {
+            set finger [dict get $column $type]
+            if {$finger eq ""} {
+                continue
+            }
+            foreach terminal {d g s} {
+                set net [dict get $finger $terminal]
+                if {$net in {VDD VSS}} {
+                    continue
+                }
+                if {![dict exists $first $net]} {
+                    dict set first $net $position
+                }
+                dict set last $net $position
+            }
+        }
+        incr position
+    }
+    set span 0
+    dict for {net start} $first {
+        incr span [expr {[dict get $last $net] - $start}]
+    }
+    return [list $breaks $sites $span]
+}
+
+proc order::better {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {
+            return 1
+        }
+        if {$x > $y} {
+            return 0
+        }
+    }
+    return 0
+}
+
+proc order::random_int {limit} {
+    return [expr {int(rand() * $limit)}]
+}
+
+# Walk random trails through one row's diffusion graph
+proc order::euler_seed {columns type} {
+    set edges {}
+    set index 0
+    foreach column $columns {
+        set finger [dict get $column $type]
+        if {$finger ne ""} {
+            lappend edges [list $index [dict get $finger d] [dict get $finger s]]
+        }
+        incr index
+    }
+    set unused $edges
+    set sequence {}
+    while {[llength $unused]} {
+        set degree [dict create]
+        foreach edge $unused {
+            dict incr degree [lindex $edge 1]
+            dict incr degree [lindex $edge 2]
+        }
+        set odd {}
+        dict for {net count} $degree {
+            if {$count % 2} {
+                lappend odd $net
+            }
+        }
+        set starts [expr {[llength $odd] ? $odd : [dict keys $degree]}]
+        set vertex [lindex $starts [random_int [llength $starts]]]
+        while 1 {
+            set incident {}
+            set position 0
+            foreach edge $unused {
+                if {[lindex $edge 1] eq $vertex || [lindex $edge 2] eq $vertex} {
+                    lappend incident $position
+                }
+                incr position
+            }
+            if {![llength $incident]} {
+                break
+            }
+            set pick [lindex $incident [random_int [llength $incident]]]
+            set edge [lindex $unused $pick]
+            set unused [lreplace $unused $pick $pick]
+            lappend sequence [lindex $edge 0]
+            set vertex [expr {[lindex $edge 1] eq $vertex ? [lindex $edge 2] : [lindex $edge 1]}]
+        }
+    }
+    set rest {}
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        if {$index ni $sequence} {
+            lappend rest $index
+        }
+    }
+    foreach index $rest {
+        set sequence [linsert $sequence [random_int [expr {[llength $sequence] + 1}]] $index]
+    }
+    set result {}
+    foreach index $sequence {
+        lappend result [lindex $columns $index]
+    }
+    return $result
+}
+
+# Improve an order by swaps, moves and reversals
+proc order::improve {columns uses ports} {
+    variable sweeps
+    set best [score $columns $uses $ports]
+    set count [llength $columns]
+    for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
+        set changed 0
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set candidates {}
+                set swapped $columns
+                lset swapped $i [lindex $columns $j]
+                lset swapped $j [lindex $columns $i]
+                lappend candidates $swapped
+                lappend candidates [concat [lrange $columns 0 [expr {$i - 1}]] \
+                    [lreverse [lrange $columns $i $j]] [lrange $columns [expr {$j + 1}] end]]
+                set item [lindex $columns $i]
+                set moved [lreplace $columns $i $i]
+                lappend candidates [linsert $moved $j $item]
+                foreach candidate $candidates {
+                    set value [score $candidate $uses $ports]
+                    if {[better $value $best]} {
+                        set best $value
+                        set columns $candidate
+                        set changed 1
+                    }
+                }
+            }
+        }
+        if {!$changed} {
+            break
+        }
+    }
+    return [list $best $columns]
+}
+
+# Order columns from a fixed seed and a fixed number of tries; keep the best distinct orders
+proc order::run {fingers ports} {
+    variable seed
+    variable tries
+    variable keep
+    expr {srand($seed)}
+    set columns [pair $fingers]
+    set uses [net_uses $fingers $ports]
+    set found {}
+    lappend found [improve $columns $uses $ports]
+    for {set try 0} {$try < $tries} {incr try} {
+        set type [expr {$try % 2 ? "n" : "p"}]
+        lappend found [improve [euler_seed $columns $type] $uses $ports]
+    }
+    set candidates {}
+    set seen [dict create]
+    foreach item [lsort -command order::compare $found] {
+        lassign $item value candidate
+        lassign [orient $candidate] breaks oriented
+        set key {}
+        foreach column $oriented {
+            lappend key [dict get $column gate] [dict get $column p] [dict get $column n]
+        }
+        if {[dict exists $seen $key]} {
+            continue
+        }
+        dict set seen $key 1
+        lappend candidates [dict create columns $oriented breaks $breaks score $value]
+        if {[llength $candidates] >= $keep} {
+            break
+        }
+    }
+    set best [lindex $candidates 0]
+    return [dict create columns [dict get $best columns] breaks [dict get $best breaks] uses $uses \
+        score [dict get $best score] candidates $candidates]
+}
+
+proc order::compare {a b} {
+    if {[better [lindex $a 0] [lindex $b 0]]} {
+        return -1
+    }
+    if {[better [lindex $b 0] [lindex $a 0]]} {
+        return 1
+    }
+    return 0
+}
