@@ -130,6 +130,7 @@ proc ocs::run {root cell netlistPath buildDir} {
         flush $cell
         gds write $cell.gds
         lef write $cell
+        write::patch_lef [file join $temp $cell.lef]
         cd $here
 
         set order {}

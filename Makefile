@@ -1,0 +1,58 @@
+# ocstrip library build
+
+CELLS := ocs_xnx2_1 ocs_mux2t_1
+BUILD := build
+SHELL := /bin/bash
+
+OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/template.tcl
+
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/mag/%.mag)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+
+.PHONY: all netlists layouts verilog views test unit signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: netlists layouts verilog
+
+netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
+verilog: $(VERILOG)
+
+$(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym views/netlist.sh
+	@mkdir -p $(@D)
+	views/netlist.sh $* $(@D)
+
+# Magic writes the GDS, LEF and ordering report beside the .mag
+$(BUILD)/mag/%.mag: $(BUILD)/netlist/%.spice $(OCSTRIP_SOURCES)
+	ocstrip/run.sh $* $< $(BUILD)
+
+$(BUILD)/verilog/%.v: cells/$$*/$$*.tcl views/verilog.tcl
+	@mkdir -p $(@D)
+	tclsh views/verilog.tcl $* $@
+
+tech/rules.tcl: tech/rules.py
+	python3 tech/rules.py
+
+# Copy the built views that the library ships into cells/
+views: all
+	for cell in $(CELLS); do \
+	    cp $(BUILD)/netlist/$$cell.spice $(BUILD)/mag/$$cell.mag $(BUILD)/lef/$$cell.lef \
+	        $(BUILD)/verilog/$$cell.v cells/$$cell/; \
+	done
+
+unit:
+	bash tests/run.sh
+
+signoff: all
+	signoff run signoff/ocstrip.toml
+
+# Run every test, then sign-off, and fail when either fails
+test: all
+	status=0; bash tests/run.sh || status=1; \
+	signoff run signoff/ocstrip.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
