@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of ocstrip was read by three reviewers, and a second reading of the plan and the specification added three cases (S1 to S3). This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+
+Summary
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 12 38
+
+   * - Id
+     - Finding
+     - Severity
+     - State
+     - Covered by
+   * - R1
+     - Cell ends fail pSD.b or Act.b against the kit's cells
+     - blocks sign-off
+     - fixed
+     - ``signoff`` abutment, and the end-space case in tests/ocstrip/test_units.tcl
+   * - R2
+     - A break of one empty step fails Act.b
+     - blocks sign-off
+     - fixed
+     - ``signoff`` drc on both cells (each has a break), and the spacing cases in tests/ocstrip/test_units.tcl
+   * - R3
+     - The Verilog source and the committed Verilog view were one file
+     - blocks sign-off
+     - fixed
+     - ``signoff`` rebuilt on cells/NAME/NAME.v; the liberty check is open until char/ exists
+   * - R4
+     - xschem's netlist has a commented .subckt line and an absolute path
+     - blocks sign-off
+     - fixed
+     - tests/views/test_netlist.sh, and ``signoff`` lvs and rebuilt
+   * - R5
+     - Characterisation overruns the CI time
+     - breaks a requirement
+     - open
+     - char/ and the timed compressor transient (roadmap:char:big_cell_timing)
+   * - R6
+     - Poly on the site edges costs a site in every cell
+     - breaks the area goal
+     - fixed
+     - the width column of the README's cell table; datasheets are open
+   * - R7
+     - ocs_fa_1 drops out of the block at release 0.2
+     - blocks sign-off at 0.2
+     - open
+     - block/ and ``signoff`` routed (roadmap:block:rows)
+   * - R8
+     - The template's pin tracks are not what sg13g2_inv_1 holds
+     - minor
+     - fixed
+     - tests/tech/test_template.py, and ``signoff`` lef
+   * - R9
+     - The datasheet reads report.json before sign-off has run
+     - minor
+     - open
+     - views/datasheet.tcl and its test (roadmap:view:datasheets)
+   * - R10
+     - Planted faults rebuild every layout
+     - wastes budget
+     - open
+     - the [[fault]] entries (roadmap:fault rows)
+   * - R11
+     - The toggle counts had no cycle count or common vectors
+     - minor
+     - open
+     - the toggle counter's test (roadmap:block:activity)
+   * - P1
+     - Metal1 beside a rail over more than 1 um needs M1.e
+     - blocks sign-off
+     - fixed
+     - ``signoff`` drc and abutment
+   * - P2
+     - A lone gate contact pad is under M1.d
+     - blocks sign-off
+     - fixed
+     - ``signoff`` drc, and the small-island cases in tests/ocstrip/test_units.tcl
+   * - S1
+     - Transmission-gate data pins make mux timing depend on the driver
+     - breaks the timing model
+     - fixed
+     - tests/cells/test_input_gates.tcl and tests/cells/test_mux_driver.sh
+   * - S2
+     - Screening side states at one grid point drops states that are slowest elsewhere
+     - optimistic Liberty
+     - open
+     - char/ (roadmap:char:screening)
+   * - S3
+     - An even compressor built as an odd one passes the study
+     - wrong cell ships
+     - open
+     - the study (roadmap:study:functions)
+
+Findings of the first review
+----------------------------
+
+R1 Cell ends
+   Magic writes pSD as the P diffusion grown by 0.18 um, which leaves a notch under pSD.b beside a kit cell. Every cell carries the template's two pSD boxes as the MASKHINTS_PSD property, which ocstrip/write.tcl writes into the .mag because Magic 8.3.629 does not save it. A contact that closes a diffusion island is moved 0.015 um towards its gate, so that Activ stays 0.105 um inside the boundary and two islands at a break stay Act.b apart.
+
+R2 Break spacing
+   Both ends at a break are contacted, so gates are three sites apart there. ocstrip/place.tcl derives the steps of one, two and three sites from Gat.a, Gat.b, Cnt.a, Cnt.c, Cnt.f and Act.b, and stops when the rule table would need another step.
+
+R3 Verilog
+   The pins and functions of a cell are written once in cells/NAME/NAME.tcl, and views/verilog.tcl writes the whole Verilog view from them.
+
+R4 Netlist
+   views/netlist.sh runs xschem with ``lvs_netlist`` set and rewrites the first line to the schematic's path in the repository. The test netlists one cell in two folders with an empty HOME and compares the files.
+
+R5 Characterisation time
+   Open. The characteriser is the next part to be built.
+
+R6 Poly position
+   Poly lines sit at site centres (x = 0.24 + 0.48 k). ocs_xnx2_1 takes 14 sites against 16 for xor2_1 beside xnor2_1. ocs_mux2t_1 takes 15 sites against 10 for mux2_1, because its transmission gates cross D0 and D1 (see roadmap:ocstrip:split_gate).
+
+R8 Pin tracks
+   The template test checks that each pin of sg13g2_inv_1 covers a Metal2 track (pitch 0.48 um, offset 0, from the kit's LEF). Each ocstrip pin is a Metal1 block of two columns by two tracks, which covers the track between its columns and holds a Via1.
+
+Findings of this project's own runs
+-----------------------------------
+
+P1 Metal1 beside the rails
+   The first sign-off run of ocs_mux2t_1 failed M1.e at (4.32, 0.31): a track 0.18 um from the 0.44 um VSS rail carried a wire over more than 1 um, where the kit asks 0.22 um. The outer tracks now keep M1.e from the rails, which puts the nine tracks at 0.52 um to 3.24 um.
+
+P2 Metal1 area
+   A probe inverter with a bare gate contact pad (0.26 um by 0.16 um) failed M1.d (0.09 um2). Every signal pin is now a block of at least 0.64 um by 0.50 um, and ocstrip/draw.tcl stops with an error on any Metal1 island under M1.d.
+
+Cases of the second reading
+---------------------------
+
+S1 Transmission-gate data pins
+   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only. tests/cells/test_input_gates.tcl holds every cell to that rule, and tests/cells/test_mux_driver.sh measures the S-to-X delay with an ideal and with a 4 kohm driver on A1.
+
+S2 Side-state screening
+   Screening at one interior grid point can drop a state that is slowest at a grid corner, because the switching threshold of its path shifts the delay with slew, and load can reverse the order too. The slowest delay and the slowest output transition need not come from the same state. The characteriser will screen every state at the four grid corners and at the interior point, for delay and for transition separately, and carry each state that is slowest or within 2% at any of them.
+
+S3 Odd function in an even cell
+   An odd function written into both the schematic and NAME.tcl of ocs_cmp42e_1 keeps the sum identity and a COUT free of CIN, and the row model agrees with the layout, so only Table II of the transition reference tells the cells apart. The study will check each compressor's COUT and CRY against the plan's table in all 32 states, and commit the Table II values that recompute within 0.01 as fixed pass marks, so that a later mismatch fails.

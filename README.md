@@ -1,0 +1,58 @@
+# ocstrip
+
+ocstrip is a transistor-level cell layout synthesiser for IHP SG13G2. It reads the SPICE netlist that xschem writes for a cell and draws, inside Magic 8.3, a layout that abuts sg13g2_stdcell in its 3.78 um row. The repository also holds the cells it makes for carry-save arithmetic (XOR/XNOR and multiplexer modules now, full adders and 4-2 compressors next) with the views a digital flow takes: netlist, Magic layout, LEF and Verilog.
+
+## Setting up and testing
+
+On a machine with the tools below, these two commands are the whole set-up:
+
+    make          # netlists, layouts, LEF and Verilog of every cell, under build/
+    make test     # the project's tests, then signoff run signoff/ocstrip.toml
+
+`make test` fails when any test or the sign-off run fails. `make views` copies the built views into cells/NAME/, where they are committed.
+
+The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of every cell: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt |
+| Magic 8.3 | the synthesiser, GDS and LEF output |
+| xschem 3.4 | netlists from the schematics |
+| ngspice | benches in tests/ |
+| Python 3 with the klayout module | the rule table and the row template tests |
+| tclsh 8.6, Icarus Verilog | unit tests and the Verilog check |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/ocstrip.toml` means the library is signed off. While rows stand in signoff/pending, the last line is `SIGNOFF OPEN`, and no release is cut. The `roadmap:` rows of that file list every cell, view, study item and fault of the plan that is not built yet.
+
+## Cells
+
+| Cell | Function | Transistors | Width (sites) | Kit cell | Kit width (sites) |
+|---|---|---|---|---|---|
+| ocs_xnx2_1 | X = A ^ B and XN = !(A ^ B), both static CMOS outputs | 12 | 14 | xor2_1 beside xnor2_1 | 16 |
+| ocs_mux2t_1 | X = S ? A1 : A0, input inverters, transmission gates, output inverter | 12 | 15 | mux2_1 | 10 |
+
+The widths are those of build/report/NAME.order from `make` at commit time. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell).
+
+## How a cell is drawn
+
+You write the schematic in xschem with sg13_lv_nmos and sg13_lv_pmos, and cells/NAME/NAME.tcl with the pins and output functions in Liberty syntax. `make` then runs these stages:
+
+| Stage | Program | Result |
+|---|---|---|
+| netlist | views/netlist.sh (xschem in batch, `lvs_netlist` set) | build/netlist/NAME.spice |
+| layout | ocstrip/run.sh (Magic with ocstrip/*.tcl) | build/mag, build/gds, build/lef, build/report/NAME.order |
+| Verilog | views/verilog.tcl | build/verilog/NAME.v |
+
+The synthesiser folds wide devices, pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. An order is scored by its breaks in diffusion, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
+
+Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. Gate contacts sit on the track midway between the diffusion bands, and poly may run along that track between gates. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion for a fixed number of passes over the best orders. When none routes, it adds one site near the congestion and tries again, up to six times, and otherwise stops with an error.
+
+Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the kit's sg13g2_tech_default.json, or from the row template in tech/template.tcl, whose numbers tests/tech/test_template.py compares with sg13g2_inv_1 in the kit's GDS and LEF.
+
+A netlist that ocstrip cannot draw (an unknown model, a floating gate, a port with no device, a width below the kit's minimum, a garbled file) stops the layout stage with `ocstrip: CELL: STAGE: message`, and no partial view is left in build/.
+
+## Sign-off
+
+signoff/ocstrip.toml lists the cells and the views, and includes the locked limits in signoff/ocstrip.limits.toml (a copy of the shared lock). Its [[rebuilt]] entries compare each committed view in cells/ with the one just built, so every generator is deterministic. Magic's timestamp in the .mag is fixed to 0, and the template's pSD box is written into the .mag as the MASKHINTS_PSD property, which Magic 8.3.629 does not save by itself.
+
+The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst.
