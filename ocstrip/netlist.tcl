@@ -212,6 +212,7 @@ proc netlist::read {path cell} {
 # Reject what the synthesiser cannot draw
 proc netlist::check {ports devices} {
     set minimum $rules::value(Act_a)
+    set contacted [expr {$rules::value(Cnt_a) + 2 * $rules::value(Cnt_c)}]
     set length $rules::value(Gat_a)
     set diffusion [dict create]
     set seen [dict create]
@@ -219,6 +220,10 @@ proc netlist::check {ports devices} {
         set name [dict get $device name]
         if {[dict get $device w] < $minimum - 1e-9} {
             error "$name: width [dict get $device w] um is below the kit's minimum of $minimum um"
+        }
+        set finger [expr {[dict get $device w] / [dict get $device ng]}]
+        if {$finger < $contacted - 1e-9} {
+            error "$name: finger width [format %.3f $finger] um is below [format %.3f $contacted] um, the narrowest diffusion that holds a contact"
         }
         if {abs([dict get $device l] - $length) > 1e-9} {
             error "$name: length [dict get $device l] um is not the drawn length of $length um"

@@ -159,6 +159,7 @@ proc ocs::run {root cell netlistPath buildDir} {
             file rename -force [file join $temp $cell.$name] [file join $buildDir $folder $cell.$name]
         }
         file delete -force $temp
+        catch {file delete [file join $buildDir tmp]}
     }
     puts "ocstrip: $cell: [llength $devices] transistors, [dict get $chosen breaks] breaks, $width sites, [dict get $result passes] routing passes"
 }

@@ -220,7 +220,9 @@ test library-found "cells/ holds cell folders" -body {
 foreach folder $folders {
     set cell [file tail $folder]
     test library-$cell "inputs of $cell reach gates only" -body {
-        set result [gates::check $folder]
+        if {[catch {gates::check $folder} result]} {
+            return $result
+        }
         puts "test_input_gates: $cell: [llength [gates::read_inputs $cell [file join $folder $cell.tcl]]] inputs,\
             [llength [gates::read_devices $cell [file join $folder $cell.spice]]] devices"
         set result

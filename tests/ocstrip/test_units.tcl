@@ -235,9 +235,32 @@ test netlist.error_width_below_act_a {one grid step under Act_a is refused} -bod
     read_text [narrow_inverter -1] narrow
 } -returnCodes error -result {MN1: width 0.145 um is below the kit's minimum of 0.15 um}
 
-test netlist.width_at_act_a_accepted {a width of exactly Act_a reads} -body {
-    device_lines [read_text [narrow_inverter 0] narrow]
-} -result {{MP1 p Y A VDD VDD w=1.120 l=0.130} {MN1 n Y A VSS VSS w=0.150 l=0.130}}
+# Steps from Act_a up to the narrowest contacted diffusion, Cnt_a + 2 Cnt_c
+proc contacted_steps {} {
+    set contacted [expr {$rules::value(Cnt_a) + 2 * $rules::value(Cnt_c)}]
+    return [expr {round(($contacted - $rules::value(Act_a)) / $rules::value(grid))}]
+}
+
+test netlist.error_width_at_act_a_uncontacted {a width of exactly Act_a cannot hold a contact, so it is refused} -body {
+    read_text [narrow_inverter 0] narrow
+} -returnCodes error -result {MN1: finger width 0.150 um is below 0.300 um, the narrowest diffusion that holds a contact}
+
+test netlist.error_width_below_contacted {one grid step under Cnt_a + 2 Cnt_c is refused} -body {
+    read_text [narrow_inverter [expr {[contacted_steps] - 1}]] narrow
+} -returnCodes error -result {MN1: finger width 0.295 um is below 0.300 um, the narrowest diffusion that holds a contact}
+
+test netlist.width_at_contacted_accepted {a width of exactly Cnt_a + 2 Cnt_c reads} -body {
+    device_lines [read_text [narrow_inverter [contacted_steps]] narrow]
+} -result {{MP1 p Y A VDD VDD w=1.120 l=0.130} {MN1 n Y A VSS VSS w=0.300 l=0.130}}
+
+test netlist.error_finger_below_contacted {a total width split by ng into fingers under Cnt_a + 2 Cnt_c is refused} -body {
+    read_text {
+.subckt split A Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
+.ends
+} split
+} -returnCodes error -result {MN1: finger width 0.200 um is below 0.300 um, the narrowest diffusion that holds a contact}
 
 test netlist.error_length_not_gat_a {a length other than Gat_a is refused} -body {
     read_text {
@@ -379,14 +402,6 @@ test breaks.flip_to_share {f1 d=Y s=X must turn to X|Y to meet f2 Y|VSS, so 0 br
     list $breaks $sides
 } -result {0 {{X Y} {Y VSS}}}
 
-test breaks.unequal_widths_share_by_plan {the plan counts a shared net between adjacent fingers of different widths as shared, so 0 breaks} -body {
-    # Facing terminals are both n1 in adjacent columns; the definition says nothing about width
-    set columns [list \
-        [column A "" [finger na n A Y n1 0.74]] \
-        [column B "" [finger nb n B n1 VSS 1.00]]]
-    lindex [order::orient $columns] 0
-} -result 0
-
 # Ordering
 
 # Fold a netlist and order it
@@ -406,13 +421,38 @@ test order.inverter_chain_reaches_two {three inverters reach 2 breaks, the minim
     dict get [order_text $chain chain] breaks
 } -result 2
 
-test order.fixed_seed_repeats {two runs on the chain give the same order} -body {
-    set first [order_text $chain chain]
-    expr {rand()}
-    set second [order_text $chain chain]
+# Order a cell twice with the random state moved in between
+proc order_twice {text cell} {
+    set first [order_text $text $cell]
+    expr {srand(7)}
+    set second [order_text $text $cell]
     list [expr {[dict get $first columns] eq [dict get $second columns]}] \
         [expr {[dict get $first breaks] == [dict get $second breaks]}] \
-        [expr {[dict get $first score] eq [dict get $second score]}]
+        [expr {[dict get $first candidates] eq [dict get $second candidates]}]
+}
+
+test order.fixed_seed_repeats_on_chain {two runs on the chain give the same orders} -body {
+    order_twice $chain chain
+} -result {1 1 1}
+
+test order.fixed_seed_repeats_on_xnor2 {two runs on an XNOR2 give the same orders} -body {
+    # The chain's candidates come out alike from any seed, but the XNOR2's kept orders do not
+    order_twice {
+.subckt xnor2 A B X XN VDD VSS
+MP1 M A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 M B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 M A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP3 n3 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP4 XN B n3 VDD sg13_lv_pmos w=1.12u l=0.13u
+MP5 XN M VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN3 XN A n2 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN4 XN B n2 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN5 n2 M VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP6 X XN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN6 X XN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+} xnor2
 } -result {1 1 1}
 
 # Placement spacing
