@@ -84,7 +84,7 @@ Summary
      - Transmission-gate data pins make mux timing depend on the driver
      - breaks the timing model
      - fixed
-     - tests/cells/test_input_gates.tcl and tests/cells/test_mux_driver.sh
+     - the ``signoff`` spec row mux_driver_shift, tests/cells/test_input_gates.tcl and tests/cells/test_mux_driver.sh
    * - S2
      - Screening side states at one grid point drops states that are slowest elsewhere
      - optimistic Liberty
@@ -133,7 +133,7 @@ Cases of the second reading
 ---------------------------
 
 S1 Transmission-gate data pins
-   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only, and tests/cells/test_input_gates.tcl holds every cell to that rule. ``bash tests/cells/test_mux_driver.sh`` simulates the schematic netlist at tt, 1.2 V and 25 C, with A0 at 0, A1 at 1, a 100 ps ramp on S and 5 fF on X. The S-to-X delay is 87.94 ps with an ideal source on A1, 87.75 ps through 4 kohm and 87.86 ps from an inverter of sg13g2_inv_1's size, well inside the project's 2 ps bound for this case. A copy without the input inverters moves by 42.77 ps and 24.27 ps on the same bench. The change of a data pin's capacitance with S was not simulated.
+   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only, and tests/cells/test_input_gates.tcl holds every cell to that rule. ``bash tests/cells/test_mux_driver.sh`` simulates the schematic netlist at tt, 1.2 V and 25 C, with A0 at 0, A1 at 1, a 100 ps ramp on S and 5 fF on X. The S-to-X delay is 87.94 ps with an ideal source on A1, 87.75 ps through 4 kohm and 87.86 ps from an inverter of sg13g2_inv_1's size, well inside the project's 2 ps bound for this case. A copy without the input inverters moves by 42.77 ps and 24.27 ps on the same bench. The case is also a row of the sign-off configuration: the [[spec]] row mux_driver_shift runs benches/mux_driver.sp on the extracted cell at both corners and bounds the shift at 2 ps (``signoff sim signoff/ocstrip.toml mux_driver`` gave 0.049 ps typical and 0.019 ps slow). The change of a data pin's capacitance with S was not simulated.
 
 S2 Side-state screening
    Screening at one interior grid point can drop a state that is slowest at a grid corner, because the switching threshold of its path shifts the delay with slew, and load can reverse the order too. The slowest delay and the slowest output transition need not come from the same state. The characteriser will screen every state at the four grid corners and at the interior point, for delay and for transition separately, and carry each state that is slowest or within 2% at any of them.
