@@ -171,7 +171,11 @@ if {[info exists ocs_args]} {
     if {[catch {ocs::run $ocsRoot $ocsCell $ocsNetlist $ocsBuild} message]} {
         puts stderr "ocstrip: $ocsCell: $ocs::stage: $message"
         if {[info exists ::env(OCS_DEBUG)]} {puts stderr $::errorInfo}
+        # drop this cell's views from an earlier run too, so that none outlives a failed build
         catch {file delete -force [file join $ocsBuild tmp ocstrip.$ocsCell]}
+        foreach {folder extension} {mag mag gds gds lef lef report order} {
+            catch {file delete [file join $ocsBuild $folder $ocsCell.$extension]}
+        }
         exit 1
     }
     quit -noprompt

@@ -128,7 +128,7 @@ proc order::orient {columns} {
 }
 
 # Score an order: breaks, then width, then net span
-proc order::score {columns uses ports} {
+proc order::score {columns uses} {
     lassign [orient $columns] breaks oriented
     set sites [place::width [place::positions $oriented $uses]]
     set first [dict create]
@@ -239,9 +239,9 @@ proc order::euler_seed {columns type} {
 }
 
 # Improve an order by swaps, moves and reversals
-proc order::improve {columns uses ports} {
+proc order::improve {columns uses} {
     variable sweeps
-    set best [score $columns $uses $ports]
+    set best [score $columns $uses]
     set count [llength $columns]
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set changed 0
@@ -258,7 +258,7 @@ proc order::improve {columns uses ports} {
                 set moved [lreplace $columns $i $i]
                 lappend candidates [linsert $moved $j $item]
                 foreach candidate $candidates {
-                    set value [score $candidate $uses $ports]
+                    set value [score $candidate $uses]
                     if {[better $value $best]} {
                         set best $value
                         set columns $candidate
@@ -283,10 +283,10 @@ proc order::run {fingers ports} {
     set columns [pair $fingers]
     set uses [net_uses $fingers $ports]
     set found {}
-    lappend found [improve $columns $uses $ports]
+    lappend found [improve $columns $uses]
     for {set try 0} {$try < $tries} {incr try} {
         set type [expr {$try % 2 ? "n" : "p"}]
-        lappend found [improve [euler_seed $columns $type] $uses $ports]
+        lappend found [improve [euler_seed $columns $type] $uses]
     }
     set candidates {}
     set seen [dict create]

@@ -166,7 +166,7 @@ proc route::is_target {targets node} {
 }
 
 # Terminals of every net: lists of candidate nodes
-proc route::terminals {layout ports grid} {
+proc route::terminals {layout} {
     set terminals [dict create]
     foreach contact [dict get $layout contacts] {
         set candidates {}
@@ -363,7 +363,7 @@ proc route::run {layout ports} {
     variable passes
     variable cost
     set grid [build $layout]
-    set terminals [terminals $layout $ports $grid]
+    set terminals [terminals $layout]
     set signalPorts [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
     foreach port $signalPorts {
         if {![dict exists $terminals $port]} {
