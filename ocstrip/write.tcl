@@ -18,11 +18,12 @@ proc write::psd_hint {width} {
 }
 
 # Fix the timestamp and add the pSD hint, which Magic does not save
+# The timestamp is a fixed nonzero value, because Magic asks to rewrite a cell stamped 0.
 proc write::patch_mag {path width} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {![regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text]} {
+    if {![regsub -line {^timestamp [0-9]+$} $text {timestamp 1767225600} text]} {
         error "$path has no timestamp line"
     }
     set hint "string MASKHINTS_PSD [psd_hint $width]"

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 0
+timestamp 1767225600
 << checkpaint >>
 rect -2048 -1650 3392 2834
 rect -2000 -2044 3344 -1650

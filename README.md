@@ -53,6 +53,6 @@ A netlist that ocstrip cannot draw (an unknown model, a floating gate, a port wi
 
 ## Sign-off
 
-signoff/ocstrip.toml lists the cells and the views, and includes the locked limits in signoff/ocstrip.limits.toml (a copy of the shared lock). Its [[rebuilt]] entries compare each committed view in cells/ with the one just built, so every generator is deterministic. Magic's timestamp in the .mag is fixed to 0, and the template's pSD box is written into the .mag as the MASKHINTS_PSD property, which Magic 8.3.629 does not save by itself.
+signoff/ocstrip.toml lists the cells and the views, and includes the locked limits in signoff/ocstrip.limits.toml (a copy of the shared lock). Its [[rebuilt]] entries compare each committed view in cells/ with the one just built, so every generator is deterministic. Magic's timestamp in the .mag is fixed to one constant, and the template's pSD box is written into the .mag as the MASKHINTS_PSD property, which Magic 8.3.629 does not save by itself.
 
 The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst.
