@@ -508,6 +508,15 @@ proc layout_columns {columns ports} {
     return [place::layout $oriented [order::net_uses $fingers $ports]]
 }
 
+test place.width_hand_examples {cell widths in sites match a hand count} -body {
+    # inverter: end contact, gate, end contact = 3 sites, as the kit's inv_1
+    # NAND2: end, gate A, contacted Y or VDD in the P row, gate B, end = 5 sites
+    # chain: gates at 1 and 3 share contacted supply, a break puts the third at 6, plus 2 = 8 sites
+    lmap {text cell} [list $inverter inv $nand2 nand2 $chain chain] {
+        dict get [build $text $cell] layout width
+    }
+} -result {3 5 8}
+
 test place.end_nudge_keeps_end_space {inverter Activ ends stay end_space from both cell edges} -body {
     set layout [dict get [build $inverter inv] layout]
     set right [expr {[dict get $layout width] * $template::value(site_width)}]

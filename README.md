@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ocstrip.toml` means
 | ocs_xnx2_1 | X = A ^ B and XN = !(A ^ B), both static CMOS outputs | 12 | 14 | xor2_1 beside xnor2_1 | 16 |
 | ocs_mux2t_1 | X = S ? A1 : A0, input inverters, transmission gates, output inverter | 12 | 15 | mux2_1 | 10 |
 
-The widths are those of build/report/NAME.order from `make` at commit time. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell).
+The widths, transistor counts and break counts are those that `make` wrote into build/report/NAME.order on 2026-12-20; ocs_xnx2_1 has 1 break and ocs_mux2t_1 has 2. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell).
 
 ## How a cell is drawn
 
