@@ -9,7 +9,7 @@ cell=$1
 netlist=$2
 build=${3:-build}
 root=$(cd "$(dirname "$0")/.." && pwd)
-rc="$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+rc="${PDK_ROOT:-}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 if [ ! -r "$rc" ]; then
     echo "ocstrip: $cell: start: cannot read the kit's magicrc under PDK_ROOT" >&2
     exit 1

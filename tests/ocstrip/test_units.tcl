@@ -202,23 +202,17 @@ MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 } unused
 } -returnCodes error -result {port Z has no device}
 
-test netlist.error_missing_vdd {a cell without a VDD port} -body {
-    read_text {
-.subckt novdd A Y VSS
+# Drop one supply port from an inverter's .subckt line
+foreach {supply kept} {VDD VSS VSS VDD} {
+    test netlist.error_missing_[string tolower $supply] "a cell without a $supply port" -body {
+        read_text [format {
+.subckt nosupply A Y %s
 MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .ends
-} novdd
-} -returnCodes error -result {port VDD is missing}
-
-test netlist.error_missing_vss {a cell without a VSS port} -body {
-    read_text {
-.subckt novss A Y VDD
-MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-.ends
-} novss
-} -returnCodes error -result {port VSS is missing}
+} $kept] nosupply
+    } -returnCodes error -result "port $supply is missing"
+}
 
 # Build an inverter whose N width is Act_a plus an offset in grid steps
 proc narrow_inverter {steps} {
