@@ -2,6 +2,9 @@
 
 CELLS := ocs_xnx2_1 ocs_mux2t_1
 BUILD := build
+
+# test cells of the diffusion bands, drawn under build/cases and never shipped
+CASES := ocs_case_n108 ocs_case_n200 ocs_case_full
 SHELL := /bin/bash
 
 OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/template.tcl
@@ -9,8 +12,9 @@ OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/mag/%.mag)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+CASE_LAYOUTS := $(CASES:%=$(BUILD)/cases/mag/%.mag)
 
-.PHONY: all netlists layouts verilog views test unit signoff clean
+.PHONY: all netlists layouts verilog views cases test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -27,6 +31,11 @@ $(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym views/netlist.sh
 # Magic writes the GDS, LEF and ordering report beside the .mag
 $(BUILD)/mag/%.mag: $(BUILD)/netlist/%.spice $(OCSTRIP_SOURCES)
 	ocstrip/run.sh $* $< $(BUILD)
+
+cases: $(CASE_LAYOUTS)
+
+$(BUILD)/cases/mag/%.mag: tests/cases/cells/$$*/$$*.spice $(OCSTRIP_SOURCES)
+	ocstrip/run.sh $* $< $(BUILD)/cases
 
 $(BUILD)/verilog/%.v: cells/$$*/$$*.tcl views/verilog.tcl
 	@mkdir -p $(@D)
@@ -48,9 +57,10 @@ unit:
 signoff: all
 	signoff run signoff/ocstrip.toml
 
-# Run every test, then sign-off, and fail when either fails
-test: all
+# Run every test, drc and lvs of the test cells, then sign-off, and fail when any fails
+test: all cases
 	status=0; bash tests/run.sh || status=1; \
+	signoff run signoff/cases.toml --only drc,lvs || status=1; \
 	signoff run signoff/ocstrip.toml || status=1; \
 	exit $$status
 

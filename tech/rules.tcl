@@ -26,3 +26,5 @@ set rules::value(NW_c) 0.31
 set rules::value(NW_d) 0.31
 set rules::value(pSD_c) 0.18
 set rules::value(pSD_d) 0.18
+set rules::value(pSD_i) 0.3
+set rules::value(pSD_j) 0.3

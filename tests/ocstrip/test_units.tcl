@@ -320,9 +320,9 @@ proc finger_widths {fingers} {
     return [lmap finger $fingers {format "%s %.3f" [dict get $finger device] [dict get $finger w]}]
 }
 
-test fold.m_and_ng_expand {m=3 ng=2 of 2 um gives six fingers of 1 um} -body {
-    finger_widths [fold::fingers [list [device n 2.0 2 3]] [place::limits]]
-} -result [lrepeat 6 {Mn 1.000}]
+test fold.m_and_ng_expand {m=3 ng=2 of 2 um in the P row gives six fingers of 1 um} -body {
+    finger_widths [fold::fingers [list [device p 2.0 2 3]] [place::limits]]
+} -result [lrepeat 6 {Mp 1.000}]
 
 test fold.wide_finger_splits_on_grid {2.5 um in the N row folds into three near-equal grid parts} -body {
     set grid $rules::value(grid)
@@ -339,14 +339,14 @@ test fold.width_at_limit_kept_whole {a finger as wide as its row is not folded} 
     set limits [place::limits]
     list [finger_widths [fold::fingers [list [device n [dict get $limits n]]] $limits]] \
         [finger_widths [fold::fingers [list [device p [dict get $limits p]]] $limits]]
-} -result {{{Mn 1.080}} {{Mp 1.200}}}
+} -result {{{Mn 0.960}} {{Mp 1.200}}}
 
 test fold.one_step_past_limit_folds_in_two {one grid step past the row folds into two parts} -body {
     set limits [place::limits]
     set grid $rules::value(grid)
     list [finger_widths [fold::fingers [list [device n [expr {[dict get $limits n] + $grid}]]] $limits]] \
         [finger_widths [fold::fingers [list [device p [expr {[dict get $limits p] + $grid}]]] $limits]]
-} -result {{{Mn 0.545} {Mn 0.540}} {{Mp 0.605} {Mp 0.600}}}
+} -result {{{Mn 0.485} {Mn 0.480}} {{Mp 0.605} {Mp 0.600}}}
 
 # Break count
 
@@ -615,6 +615,59 @@ test route.inverter_pins {the inverter routes and A and Y get 2 by 2 pin blocks}
 test route.nand2_pins {the NAND2 routes and A, B and Y get 2 by 2 pin blocks} -body {
     pin_blocks $nand2 nand2
 } -result {ok 1 A 1 B 1 Y 1}
+
+# Search bounds
+
+# Count the columns that one improvement run scores under an effort
+proc improve_effort {columns uses effort} {
+    set saved $order::effort
+    set order::effort $effort
+    set ::scored 0
+    trace add execution order::score enter count_score
+    set result [order::improve $columns $uses]
+    trace remove execution order::score enter count_score
+    set order::effort $saved
+    return [list $::scored $result]
+}
+
+proc count_score {command operation} {
+    incr ::scored [llength [lindex $command 1]]
+}
+
+test bound.effort_just_past {an effort one score short of the need stops one score early} -body {
+    set netlist [read_text $nand2 nand2]
+    set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
+    set columns [lreverse [order::pair $fingers]]
+    set uses [order::net_uses $fingers [dict get $netlist ports]]
+    set count [llength $columns]
+    lassign [improve_effort $columns $uses 1000000] need free
+    lassign [improve_effort $columns $uses $need] atNeed bounded
+    lassign [improve_effort $columns $uses [expr {$need - $count}]] short
+    puts "bound: $count columns, one improvement run scores $need, $short under an effort of [expr {$need - $count}]"
+    list [expr {$need > 2 * $count}] [expr {$atNeed == $need}] [expr {$bounded eq $free}] [expr {$need - $short == $count}]
+} -result {1 1 1 1}
+
+# Route a placed cell under a budget of grid visits
+proc route_budget {layout ports budget} {
+    set saved $route::budget
+    set route::budget $budget
+    route::reset
+    set code [catch {route::run $layout $ports} result]
+    set route::budget $saved
+    if {$code} {
+        return $result
+    }
+    return [list ok [dict get $result ok] visits $route::visits]
+}
+
+test bound.visits_just_past {the inverter routes within its own visit count and stops one visit short} -body {
+    set built [build $inverter inv]
+    set ports [dict get $built netlist ports]
+    set layout [dict get $built layout]
+    set need [dict get [route_budget $layout $ports 1000000] visits]
+    puts "bound: the inverter routes in $need grid visits"
+    list [route_budget $layout $ports $need] [route_budget $layout $ports [expr {$need - 1}]]
+} -match glob -result [list {ok 1 visits *} {routing stopped at the limit of * grid visits}]
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -4,6 +4,7 @@
 import functools
 import os
 import re
+import subprocess
 import tempfile
 import unittest
 from unittest import mock
@@ -54,12 +55,30 @@ MEASURED = [
     "pin_pitch", "pin_offset",
 ]
 
+# Each band edge against the template edge beside it: upper - lower >= the sum of the rules
 BAND_BOUNDS = [
-    ("pdiff_bottom", "nwell_bottom", "NW_c"),
-    ("nwell_bottom", "ndiff_top", "NW_d"),
-    ("ndiff_bottom", "tie_sub_top", "Act_b"),
-    ("tie_well_bottom", "pdiff_top", "Act_b"),
+    ("ndiff_bottom", "tie_sub_top", ("Act_b",)),
+    ("ndiff_bottom", "tie_sub_top", ("Gat_c", "Gat_d")),
+    ("ndiff_bottom", "psd_tie_top", ("pSD_j",)),
+    ("ndiff_bottom", "psd_tie_top", ("pSD_d",)),
+    ("nwell_bottom", "ndiff_top", ("NW_d",)),
+    ("psd_bottom", "ndiff_top", ("pSD_j",)),
+    ("psd_bottom", "ndiff_top", ("pSD_d",)),
+    ("pdiff_bottom", "nwell_bottom", ("NW_c",)),
+    ("pdiff_bottom", "psd_bottom", ("pSD_i",)),
+    ("pdiff_bottom", "psd_bottom", ("pSD_c",)),
+    ("psd_top", "pdiff_top", ("pSD_i",)),
+    ("psd_top", "pdiff_top", ("pSD_c",)),
+    ("tie_well_bottom", "pdiff_top", ("Act_b",)),
+    ("tie_well_bottom", "pdiff_top", ("Gat_c", "Gat_d")),
 ]
+
+# Band edges worked out from the kit's rules: 0.18 + pSD_j 0.30, 1.75 - NW_d 0.31,
+# 1.75 + NW_c 0.31 (and 1.76 + pSD_i 0.30), 3.60 - pSD_i 0.30
+BAND_EDGES = {"ndiff_bottom": 0.48, "ndiff_top": 1.44, "pdiff_bottom": 2.06, "pdiff_top": 3.30}
+
+# One grid step outward from each band edge
+OUTWARD = {"ndiff_bottom": -GRID, "ndiff_top": GRID, "pdiff_bottom": -GRID, "pdiff_top": GRID}
 
 
 class KitError(Exception):
@@ -89,6 +108,40 @@ def read_values(path, namespace):
                 raise ValueError(f"{path}:{number}: cannot read {line!r}")
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+TCL_DUMP = """
+source [lindex $argv 0]
+source [lindex $argv 1]
+foreach name [lsort [array names template::value]] {
+    puts "value $name $template::value($name)"
+}
+foreach name [lsort [array names template::binding]] {
+    puts "binding $name $template::binding($name)"
+}
+"""
+
+
+def tcl_template(rules_path=RULES):
+    # Source the template in tclsh, because its band edges are derived there from the rule table
+    result = subprocess.run(["tclsh", "/dev/stdin", rules_path, TEMPLATE], input=TCL_DUMP,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise TemplateError(result.stderr.strip() or f"tclsh exited with {result.returncode}")
+    values, bindings = {}, {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[0] not in ("value", "binding"):
+            raise TemplateError(f"cannot read tclsh output line {line!r}")
+        if words[0] == "value":
+            values[words[1]] = float(words[2])
+        else:
+            bindings[words[1]] = words[2]
+    return values, bindings
+
+
+class TemplateError(Exception):
+    pass
 
 
 # GDS
@@ -378,15 +431,16 @@ def compare(template, rules, kit, report=None):
                     f"Metal1 covers {where}")
 
     # Diffusion bands against the rules
-    needed = sorted({rule for _, _, rule in BAND_BOUNDS} | {"Act_b"})
+    needed = sorted({rule for _, _, names in BAND_BOUNDS for rule in names} | {"Act_b"})
     absent = [rule for rule in needed if rule not in rules]
     if not check.holds("rules in tech/rules.tcl", (), not absent,
                        "missing " + " ".join(absent) if absent else " ".join(needed)):
         return check.failures
-    for upper, lower, rule in BAND_BOUNDS:
+    for upper, lower, names in BAND_BOUNDS:
         space = value[upper] - value[lower]
-        check.holds(f"{upper} - {lower} >= {rule}", [upper, lower], space >= rules[rule] - SLACK,
-                    f"{space:.3f} against {rules[rule]:.3f}")
+        need = sum(rules[name] for name in names)
+        check.holds(f"{upper} - {lower} >= {' + '.join(names)}", [upper, lower], space >= need - SLACK,
+                    f"{space:.3f} against {need:.3f}")
     check.holds("end_space * 2 >= Act_b", ["end_space"], value["end_space"] * 2 >= rules["Act_b"] - SLACK,
                 f"{value['end_space'] * 2:.3f} against {rules['Act_b']:.3f}")
 
@@ -402,7 +456,7 @@ def failure_text(failures):
 class TemplateAgainstKit(unittest.TestCase):
 
     def test_template_file(self):
-        template = read_values(TEMPLATE, "template")
+        template, _ = tcl_template()
         with open(TEMPLATE, encoding="utf-8") as stream:
             lines = stream.read().splitlines()
         self.assertTrue(lines[0].startswith("# "), "first line is not a title comment")
@@ -410,17 +464,95 @@ class TemplateAgainstKit(unittest.TestCase):
         self.assertEqual(sorted(template), sorted(NAMES), "template names differ")
 
     def test_template_matches_kit(self):
-        template = read_values(TEMPLATE, "template")
+        template, _ = tcl_template()
         rules = read_values(RULES, "rules")
         failures = compare(template, rules, kit_cached(), report=print)
         if failures:
             self.fail("template differs from the kit:\n" + failure_text(failures))
 
 
+class BandEdges(unittest.TestCase):
+
+    def test_edges_from_rules(self):
+        template, bindings = tcl_template()
+        for edge, expected in BAND_EDGES.items():
+            with self.subTest(edge=edge):
+                print(f"template: {edge} {template[edge]:.3f} expected {expected:.3f}, bound by {bindings[edge]}")
+                self.assertAlmostEqual(template[edge], expected, delta=SLACK)
+
+    def test_n_band_bottom_bound_by_psd_j(self):
+        _, bindings = tcl_template()
+        self.assertEqual(bindings["ndiff_bottom"], "pSD_j")
+
+    def test_missing_psd_j(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rules.tcl")
+            with open(RULES, encoding="utf-8") as stream:
+                kept = [line for line in stream if "(pSD_j)" not in line]
+            with open(path, "w", encoding="utf-8") as stream:
+                stream.writelines(kept)
+            with self.assertRaises(TemplateError) as caught:
+                tcl_template(path)
+        print(f"template: rule table without pSD_j: {caught.exception}")
+        self.assertIn("pSD_j", str(caught.exception))
+        self.assertIn("ndiff_bottom", str(caught.exception))
+
+    def changed_rules(self, changes):
+        # Derive the template from a copy of the rule table with some values changed
+        with open(RULES, encoding="utf-8") as stream:
+            text = stream.read()
+        for name, value in changes.items():
+            line = re.search(rf"^set rules::value\({name}\) \S+$", text, re.M).group(0)
+            text = text.replace(line, f"set rules::value({name}) {value}")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rules.tcl")
+            with open(path, "w", encoding="utf-8") as stream:
+                stream.write(text)
+            return tcl_template(path)
+
+    def test_edge_follows_rule(self):
+        template, _ = self.changed_rules({"pSD_j": 0.35})
+        print(f"template: pSD_j of 0.35 puts ndiff_bottom at {template['ndiff_bottom']:.3f}")
+        self.assertAlmostEqual(template["ndiff_bottom"], 0.18 + 0.35, delta=SLACK)
+
+    def test_tightest_bound_in_any_place(self):
+        # Act_b of 0.40 leads the N bottom (first of its bounds) and the P top (third of its bounds)
+        template, bindings = self.changed_rules({"Act_b": 0.40})
+        print(f"template: Act_b of 0.40: ndiff_bottom {template['ndiff_bottom']:.3f} by {bindings['ndiff_bottom']}, "
+              f"pdiff_top {template['pdiff_top']:.3f} by {bindings['pdiff_top']}")
+        self.assertAlmostEqual(template["ndiff_bottom"], 0.15 + 0.40, delta=SLACK)
+        self.assertEqual(bindings["ndiff_bottom"], "Act_b")
+        self.assertAlmostEqual(template["pdiff_top"], 3.63 - 0.40, delta=SLACK)
+        self.assertEqual(bindings["pdiff_top"], "Act_b")
+
+        # pSD_j of 0.10 hands the N bottom to the poly end cap, the second of its bounds
+        template, bindings = self.changed_rules({"pSD_j": 0.10})
+        print(f"template: pSD_j of 0.10: ndiff_bottom {template['ndiff_bottom']:.3f} by {bindings['ndiff_bottom']}")
+        self.assertAlmostEqual(template["ndiff_bottom"], 0.15 + 0.18 + 0.07, delta=SLACK)
+        self.assertEqual(bindings["ndiff_bottom"], "Gat_c+Gat_d")
+
+    def test_edge_off_grid_narrows_band(self):
+        # A rule off the 0.005 um grid moves each edge into its band, to the next grid line
+        template, _ = self.changed_rules({"pSD_j": 0.302, "pSD_i": 0.302})
+        print(f"template: pSD_j and pSD_i of 0.302: ndiff_bottom {template['ndiff_bottom']:.3f}, "
+              f"pdiff_top {template['pdiff_top']:.3f}")
+        self.assertAlmostEqual(template["ndiff_bottom"], 0.485, delta=SLACK)
+        self.assertAlmostEqual(template["pdiff_top"], 3.295, delta=SLACK)
+
+    def test_garbled_rule_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rules.tcl")
+            with open(path, "w", encoding="utf-8") as stream:
+                stream.write("namespace eval rules {}\nset rules::value(grid\n")
+            with self.assertRaises(TemplateError) as caught:
+                tcl_template(path)
+        print(f"template: garbled rule table: {caught.exception}")
+
+
 class OneGridStep(unittest.TestCase):
 
     def shifted(self, name, step):
-        template = read_values(TEMPLATE, "template")
+        template, _ = tcl_template()
         template[name] = round(template[name] + step, 6)
         failures = compare(template, read_values(RULES, "rules"), kit_cached())
         named = [failure for failure in failures if name in failure[1]]
@@ -435,8 +567,7 @@ class OneGridStep(unittest.TestCase):
                     self.assertTrue(self.shifted(name, step), f"{name} moved by {step} was not reported")
 
     def test_band_values_at_their_bound(self):
-        cases = [("pdiff_bottom", -GRID), ("ndiff_top", GRID), ("ndiff_bottom", -GRID),
-                 ("end_space", -GRID)]
+        cases = [*OUTWARD.items(), ("end_space", -GRID)]
         for name, step in cases:
             with self.subTest(name=name, step=step):
                 self.assertTrue(self.shifted(name, step), f"{name} moved by {step} was not reported")
