@@ -6,16 +6,23 @@ namespace eval netlist {
 
 # Scale a SPICE number with its suffix to microns
 proc netlist::microns {text} {
-    set text [string tolower $text]
-    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
         error "bad number '$text'"
     }
-    set scale [dict create "" 1e6 m 1e3 u 1.0 n 1e-3 p 1e-6 f 1e-9 meg 1e12 k 1e9]
-    set unit [regsub {^(meg|[munpfk])?.*$} $suffix {\1}]
-    if {![dict exists $scale $unit]} {
-        error "bad unit in '$text'"
+
+    # Match the whole suffix as a scale with an optional unit letter m, so 1.12m is milli and 1.12mm too
+    set lower [string tolower $suffix]
+    foreach {scale factor} {t 1e18 g 1e15 meg 1e12 k 1e9 mil 25.4 m 1e3 u 1.0 n 1e-3 p 1e-6 f 1e-9 {} 1e6} {
+        if {$lower eq $scale || $lower eq "${scale}m"} {
+            # Read the mantissa with scan, because expr takes a leading zero as octal
+            set value [expr {[scan $mantissa %f] * $factor}]
+            if {abs($value) == Inf} {
+                error "number '$text' is out of range"
+            }
+            return $value
+        }
     }
-    return [expr {$mantissa * [dict get $scale $unit]}]
+    error "unknown suffix '$suffix' in '$text'"
 }
 
 # Join continuation lines and drop comments
@@ -45,6 +52,7 @@ proc netlist::logical_lines {text} {
 # Collect subcircuit definitions
 proc netlist::subcircuits {text} {
     set result [dict create]
+    set defined [dict create]
     set current ""
     foreach entry [logical_lines $text] {
         lassign $entry number line
@@ -58,11 +66,24 @@ proc netlist::subcircuits {text} {
                 error "line $number: .subckt without a name"
             }
             set current [lindex $words 1]
+            set key [string tolower $current]
+            if {[dict exists $defined $key]} {
+                error "line $number: .subckt $current is defined twice, first on line [dict get $defined $key]"
+            }
+            dict set defined $key $number
+
+            # Compare ports without case, because SPICE joins nets that differ only in case
             set ports {}
+            set named [dict create]
             foreach word [lrange $words 2 end] {
                 if {[string first = $word] >= 0} {
                     break
                 }
+                set key [string tolower $word]
+                if {[dict exists $named $key]} {
+                    error "line $number: port $word is named twice on .subckt $current"
+                }
+                dict set named $key 1
                 lappend ports $word
             }
             dict set result $current [dict create ports $ports lines {}]
@@ -85,38 +106,95 @@ proc netlist::subcircuits {text} {
     return $result
 }
 
+# Split one element line into its name, nodes, model and parameters
+proc netlist::parse {number line} {
+    set words [regexp -all -inline {\S+} $line]
+    set element [lindex $words 0]
+    set kind [string tolower [string index $element 0]]
+    if {$kind ni {m x}} {
+        error "line $number: element $element is not a MOSFET or a subcircuit"
+    }
+    set nodes {}
+    set params [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            dict set params [string tolower $key] $value
+        } elseif {[dict size $params]} {
+            error "line $number: node $word after parameters"
+        } else {
+            lappend nodes $word
+        }
+    }
+    return [dict create element $element nodes [lrange $nodes 0 end-1] model [lindex $nodes end] params $params]
+}
+
+# Count the devices a subcircuit flattens to, keeping each count in counts
+proc netlist::device_count {subcircuits name depth countsName} {
+    variable models
+    upvar 1 $countsName counts
+    if {[dict exists $counts $name]} {
+        return [dict get $counts $name]
+    }
+    if {$depth > 16} {
+        error "subcircuit nesting deeper than 16 at $name"
+    }
+    set total 0
+    foreach entry [dict get $subcircuits $name lines] {
+        lassign $entry number line
+        if {[string index $line 0] eq "."} {
+            continue
+        }
+        set model [dict get [parse $number $line] model]
+        if {[dict exists $models $model]} {
+            incr total
+        } elseif {[dict exists $subcircuits $model]} {
+            incr total [device_count $subcircuits $model [expr {$depth + 1}] counts]
+        }
+    }
+    dict set counts $name $total
+    return $total
+}
+
 # Expand one subcircuit into flat devices
 proc netlist::expand {subcircuits name prefix mapping depth} {
     variable models
     if {$depth > 16} {
         error "subcircuit nesting deeper than 16 at $name"
     }
+
+    # Count the flat devices before expanding, because every device makes at least one finger
+    # and a few levels of copies can flatten to more devices than memory holds
+    if {$depth == 0} {
+        set counts [dict create]
+        set total [device_count $subcircuits $name 0 counts]
+        if {$total > $::fold::limit} {
+            error "$name flattens to $total devices, more than the limit of $::fold::limit fingers"
+        }
+    }
+
     set devices {}
+    set names [dict create]
+    set flat [dict create]
     foreach entry [dict get $subcircuits $name lines] {
         lassign $entry number line
-        set words [regexp -all -inline {\S+} $line]
-        set element [lindex $words 0]
-        set kind [string tolower [string index $element 0]]
-        if {[string index $kind 0] eq "."} {
+        if {[string index $line 0] eq "."} {
             continue
         }
-        if {$kind ni {m x}} {
-            error "line $number: element $element is not a MOSFET or a subcircuit"
-        }
-        set nodes {}
-        set params [dict create]
-        set model ""
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } elseif {[dict size $params]} {
-                error "line $number: node $word after parameters"
-            } else {
-                lappend nodes $word
+        set parsed [parse $number $line]
+        dict with parsed {}
+
+        # Compare element names without case, as SPICE does
+        set key [string tolower $element]
+        if {[dict exists $names $key]} {
+            lassign [dict get $names $key] earlierLine earlierName
+            set detail ""
+            if {$earlierName ne $element} {
+                set detail " as $earlierName"
             }
+            error "line $number: $element is named twice, first on line $earlierLine$detail"
         }
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
+        dict set names $key [list $number $element]
+
         set local [list]
         foreach node $nodes {
             lappend local [netlist::map_net $node $prefix $mapping]
@@ -146,12 +224,13 @@ proc netlist::expand {subcircuits name prefix mapping depth} {
                 if {[dict exists $params $key]} {
                     set value [dict get $params $key]
                 }
-                if {![string is integer -strict $value] || $value < 1} {
+                # Keep only decimal digits, because Tcl reads 010 as octal and takes 0x10
+                if {![regexp {^0*([1-9][0-9]*)$} $value -> digits]} {
                     error "line $number: $element has $key=$value"
                 }
-                dict set device $key $value
+                dict set device $key $digits
             }
-            lappend devices $device
+            set made [list $device]
         } elseif {[dict exists $subcircuits $model]} {
             set ports [dict get $subcircuits $model ports]
             if {[llength $ports] != [llength $local]} {
@@ -161,10 +240,22 @@ proc netlist::expand {subcircuits name prefix mapping depth} {
             foreach port $ports net $local {
                 dict set inner $port $net
             }
-            lappend devices {*}[expand $subcircuits $model "${instance}_" $inner [expr {$depth + 1}]]
+            set made [expand $subcircuits $model "${instance}_" $inner [expr {$depth + 1}]]
         } else {
             error "line $number: unknown model $model in $element"
         }
+
+        # Check flattened names at the top, where X1 holding X2 and an X1_X2 can both give X1_X2_MN1
+        if {$depth == 0} {
+            foreach device $made {
+                set key [string tolower [dict get $device name]]
+                if {[dict exists $flat $key]} {
+                    error "line $number: $element flattens to [dict get $device name], a name that line [dict get $flat $key] gives already"
+                }
+                dict set flat $key $number
+            }
+        }
+        lappend devices {*}$made
     }
     return $devices
 }
@@ -188,6 +279,11 @@ proc netlist::read {path cell} {
     set handle [open $path r]
     set text [::read $handle]
     close $handle
+
+    # Refuse binary data here, so that no message quotes it
+    if {[string first \x00 $text] >= 0} {
+        error "$path is not a text file"
+    }
 
     set subcircuits [subcircuits $text]
     if {![dict exists $subcircuits $cell]} {

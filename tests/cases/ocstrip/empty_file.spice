@@ -1,0 +1,1 @@
+* Fault: the file holds nothing but this comment

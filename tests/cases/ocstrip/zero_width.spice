@@ -1,0 +1,5 @@
+* Fault: MN1 has a width of zero
+.subckt zero_width A Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN1 Y A VSS VSS sg13_lv_nmos w=0u l=0.13u ng=1 m=1
+.ends
