@@ -38,13 +38,16 @@ proc ocs::directions {ports devices} {
 # Place and route the candidate orders, widening by one column at the congestion when none routes
 proc ocs::place_and_route {candidates uses ports} {
     variable widen
+    route::reset
     set gaps [lrepeat [llength $candidates] {}]
     for {set attempt 0} {$attempt <= $widen} {incr attempt} {
         set index 0
         foreach candidate $candidates {
             set columns [dict get $candidate columns]
             set layout [place::layout $columns $uses [lindex $gaps $index]]
-            set result [route::run $layout $ports]
+            if {[catch {route::run $layout $ports} result options]} {
+                return -options $options "$result, on order [expr {$index + 1}] of [llength $candidates] with $attempt added columns"
+            }
             if {[dict get $result ok]} {
                 return [list $candidate $layout $result $attempt]
             }
@@ -147,7 +150,8 @@ proc ocs::run {root cell netlistPath buildDir} {
         write::report [file join $temp $cell.order] [dict create cell $cell \
             transistors [llength $devices] fingers [llength $fingers] \
             columns [llength [dict get $layout columns]] breaks [dict get $chosen breaks] \
-            width_sites $width routing_passes [dict get $result passes] widened $widened order $order]
+            width_sites $width routing_passes [dict get $result passes] widened $widened \
+            grid_visits "$route::visits of $route::budget" order $order]
 
         foreach {name folder} {mag mag gds gds lef lef order report} {
             if {![file exists [file join $temp $cell.$name]]} {

@@ -5,6 +5,7 @@ namespace eval order {
     variable tries 48
     variable sweeps 24
     variable keep 8
+    variable effort 60000
 }
 
 # Pair P and N fingers that share a gate net
@@ -239,10 +240,14 @@ proc order::euler_seed {columns type} {
 }
 
 # Improve an order by swaps, moves and reversals
+# The work of one run is bounded by the columns it scores, so that a wide cell stops
+# after a fixed amount of work rather than after count squared times the sweeps.
 proc order::improve {columns uses} {
     variable sweeps
+    variable effort
     set best [score $columns $uses]
     set count [llength $columns]
+    set spent $count
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set changed 0
         for {set i 0} {$i < $count} {incr i} {
@@ -263,6 +268,10 @@ proc order::improve {columns uses} {
                         set best $value
                         set columns $candidate
                         set changed 1
+                    }
+                    incr spent $count
+                    if {$spent >= $effort} {
+                        return [list $best $columns]
                     }
                 }
             }

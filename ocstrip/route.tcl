@@ -3,6 +3,14 @@
 namespace eval route {
     variable passes 12
     variable cost [dict create metal 2 poly 6 via 6 window 3 shared 40 history 8]
+    variable budget 1000000
+    variable visits 0
+}
+
+# Start the count of grid visits for one cell
+proc route::reset {} {
+    variable visits
+    set visits 0
 }
 
 # Build the routing grid for one placement
@@ -99,6 +107,8 @@ proc route::enter_cost {grid state net node} {
 
 # Cheapest path from the tree or the sources to a goal; the goal command gives a node's finishing cost
 proc route::search {grid state net tree sources goal} {
+    variable budget
+    variable visits
     set distance [dict create]
     set from [dict create]
     set buckets [dict create]
@@ -129,6 +139,9 @@ proc route::search {grid state net tree sources goal} {
                 continue
             }
             dict set done $node 1
+            if {[incr visits] > $budget} {
+                error "routing stopped at the limit of $budget grid visits"
+            }
             lassign [{*}$goal $node] finish info
             if {$finish >= 0 && ($best eq "" || $level + $finish < $bestTotal)} {
                 set best $node

@@ -10,8 +10,11 @@ tests=(
     "netlist"      "bash tests/views/test_netlist.sh"
     "verilog"      "tclsh tests/views/test_verilog.tcl"
     "units"        "tclsh tests/ocstrip/test_units.tcl"
+    "numbers"      "tclsh tests/ocstrip/test_numbers.tcl"
     "plan_breaks"  "tclsh tests/ocstrip/test_plan_breaks.tcl"
     "bad_input"    "bash tests/ocstrip/test_bad_input.sh"
+    "run_script"   "bash tests/ocstrip/test_run_script.sh"
+    "worst"        "bash tests/ocstrip/test_worst.sh"
     "input_gates"  "tclsh tests/cells/test_input_gates.tcl"
     "mux_driver"   "bash tests/cells/test_mux_driver.sh"
 )

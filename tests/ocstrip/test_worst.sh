@@ -1,0 +1,76 @@
+#!/bin/bash
+# Worst netlist inside the finger limit
+
+set -uo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+cases=$root/tests/cases/limits
+cell=worst_fingers
+passed=0
+failures=0
+
+pass() { echo "test_worst: ok: $*"; passed=$((passed + 1)); }
+fail() { echo "test_worst: FAIL: $*"; failures=$((failures + 1)); }
+
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# Compare the committed netlist with its generator
+echo "test_worst: regenerating $cell.spice"
+if python3 "$cases/$cell.py" > "$work/$cell.spice" && cmp -s "$work/$cell.spice" "$cases/$cell.spice"; then
+    pass "$cell.spice is what $cell.py writes"
+else
+    fail "$cell.spice differs from what $cell.py writes"
+fi
+
+# Count its fingers and columns against the limit
+cat > "$work/count.tcl" <<'TCL'
+lassign $argv root path cell
+foreach file {tech/rules.tcl tech/template.tcl ocstrip/netlist.tcl ocstrip/fold.tcl
+    ocstrip/order.tcl ocstrip/place.tcl} {
+    source [file join $root $file]
+}
+place::derive
+set netlist [netlist::read $path $cell]
+set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
+puts "[llength $fingers] [llength [order::pair $fingers]] $fold::limit"
+TCL
+counts=$(tclsh "$work/count.tcl" "$root" "$cases/$cell.spice" "$cell" 2>&1)
+echo "test_worst: fingers, columns and limit: $counts"
+read -r fingers columns limit <<< "$counts"
+if [[ $fingers =~ ^[0-9]+$ && $fingers == "$limit" && $columns == "$fingers" ]]; then
+    pass "$cell folds into $fingers fingers, exactly the limit, each in a column of its own"
+else
+    fail "$cell is not $limit fingers in as many columns: $counts"
+fi
+
+# Draw it: a layout or a routing error are both an end, anything else is a fault
+build=$work/build
+echo "test_worst: drawing $cell into $build"
+start=$SECONDS
+"$root/ocstrip/run.sh" "$cell" "$cases/$cell.spice" "$build" > "$work/stdout" 2> "$work/stderr"
+status=$?
+echo "test_worst: run.sh ended with status $status after $((SECONDS - start)) s"
+sed 's/^/    /' "$work/stdout" "$work/stderr"
+if [[ $status -eq 0 ]]; then
+    for view in mag/$cell.mag gds/$cell.gds lef/$cell.lef report/$cell.order; do
+        if [[ -s $build/$view ]]; then
+            pass "$cell wrote $view"
+        else
+            fail "$cell ended with status 0 but wrote no $view"
+        fi
+    done
+elif [[ $status -eq 1 ]] && grep -q "^ocstrip: $cell: route: routing " "$work/stderr"; then
+    pass "$cell ends with a routing error that names the cell and the stage"
+    left=$(find "$build" -type f 2>/dev/null | tr '\n' ' ')
+    if [[ -z $left ]]; then
+        pass "$cell leaves no file in the build folder"
+    else
+        fail "$cell leaves $left"
+    fi
+else
+    fail "$cell ended with status $status and no routing error"
+fi
+
+echo "test_worst: $passed passed, $failures failed"
+[[ $failures -eq 0 ]]
