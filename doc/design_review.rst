@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers, and a second reading of the plan and the specification added three cases (S1 to S3). This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), and a second round of review, of the plan's routing and width sections, added R12 to R15. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
 
 Summary
 -------
@@ -70,6 +70,26 @@ Summary
      - minor
      - open
      - the toggle counter's test (roadmap:block:activity)
+   * - R12
+     - N fingers wider than 0.96 um fail drc at the bottom of the band
+     - blocks sign-off
+     - fixed
+     - tests/tech/test_template.py (band edges, and a rule table without pSD_j), ``signoff run signoff/cases.toml --only drc,lvs`` on ocs_case_n108, ocs_case_n200 and ocs_case_full, and the fold limit cases in tests/ocstrip/test_units.tcl
+   * - R13
+     - A split column has no room for two gate contacts with full-band fingers
+     - blocks sign-off
+     - open
+     - the cell width work on split-gate columns, with ocs_mux2t_1's transmission-gate pair as a unit case (roadmap:ocstrip:split_gate)
+   * - R14
+     - Widening cannot relieve a crossing overflow at a joined node
+     - breaks a requirement
+     - open
+     - the big-cell routing work, which counts crossings against each boundary's capacity in the ordering score (roadmap:ocstrip:crossings)
+   * - R15
+     - A pin smaller than the 2 by 2 block costs more routing nodes, not fewer
+     - breaks the routing goal
+     - open
+     - the big-cell routing work, which keeps the 2 by 2 block unless a smaller pin passes the ORFS probe (roadmap:ocstrip:pin_size)
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -119,6 +139,47 @@ R6 Poly position
 
 R8 Pin tracks
    The template test checks that each pin of sg13g2_inv_1 covers a Metal2 track (pitch 0.48 um, offset 0, from the kit's LEF). Each ocstrip pin is a Metal1 block of two columns by two tracks, which covers the track between its columns and holds a Via1.
+
+Findings of the second round
+----------------------------
+
+R12 N band bottom
+   The template put the N band at 0.36 um, which allowed only for Act_b above the substrate tie. An inverter with a 1.08 um N device, drawn on that band, failed pSD.j, Cnt.f and Gat.d, and a 2.00 um N device folded into three fingers failed pSD.j and Gat.d (both rerun here with the case cells below, on the layouts of the earlier main). tech/template.tcl now derives every edge of both bands from the rule table, as the tightest of the rules that bound it, and the rule table carries pSD_i and pSD_j for that.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Edge
+        - Value (um)
+        - Bound by
+        - Other bounds
+      * - N band bottom
+        - 0.48
+        - pSD_j from the tie's pSD at 0.18
+        - Act_b and Gat_c with Gat_d from the tie Activ at 0.15, pSD_d
+      * - N band top
+        - 1.44
+        - NW_d below the NWell edge at 1.75
+        - pSD_j and pSD_d from the PMOS pSD box at 1.76
+      * - P band bottom
+        - 2.06
+        - NW_c above the NWell edge (pSD_i from the pSD box gives the same)
+        - pSD_c
+      * - P band top
+        - 3.30
+        - pSD_i below the pSD box top at 3.60
+        - pSD_c, and Act_b and Gat_c with Gat_d to the well tie Activ at 3.63
+
+   Folding therefore limits N fingers to 0.96 um and P fingers to 1.20 um. tests/tech/test_template.py checks each edge against every rule that bounds it, moves each edge one grid step outward and expects a report, and fails the derivation when the rule table has no pSD_j. The test cells ocs_case_n108 (N 1.08 um), ocs_case_n200 (N 2.00 um, P 2.40 um) and ocs_case_full (a full-height P finger of 1.20 um and N finger of 0.96 um) are drawn by ``make cases`` and pass ``signoff run signoff/cases.toml --only drc,lvs`` in ``make test``.
+
+R13 Gate contacts of a split column
+   Open. Split-gate columns are not drawn yet, so no column holds two gate contacts. The fix, N and P widths that add to at most 1.90 um in a split column with contacts above and below the gap centre, belongs to the cell width work.
+
+R14 Crossings against each boundary's capacity
+   Open. The ordering score does not count crossings yet, and widening is still the router's only relief. The fix belongs to the big-cell routing work.
+
+R15 Pin size
+   Open. Every signal pin is still the 2 by 2 node block that passed the ORFS probe, and no smaller pin has been tried. A change of pin shape belongs to the big-cell routing work and must pass the same probe.
 
 Findings of this project's own runs
 -----------------------------------

@@ -7,9 +7,9 @@ ocstrip is a transistor-level cell layout synthesiser for IHP SG13G2. It reads t
 On a machine with the tools below, these two commands are the whole set-up:
 
     make          # netlists, layouts, LEF and Verilog of every cell, under build/
-    make test     # the project's tests, then signoff run signoff/ocstrip.toml
+    make test     # the project's tests, drc and lvs of the test cells, then signoff run signoff/ocstrip.toml
 
-`make test` fails when any test or the sign-off run fails. `make views` copies the built views into cells/NAME/, where they are committed.
+`make test` fails when any test or either sign-off run fails. The test cells in tests/cases/cells/ are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. `make views` copies the built views into cells/NAME/, where they are committed.
 
 The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`:
 
@@ -43,13 +43,33 @@ You write the schematic in xschem with sg13_lv_nmos and sg13_lv_pmos, and cells/
 | layout | ocstrip/run.sh (Magic with ocstrip/*.tcl) | build/mag, build/gds, build/lef, build/report/NAME.order |
 | Verilog | views/verilog.tcl | build/verilog/NAME.v |
 
-The synthesiser folds wide devices, pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. An order is scored by its breaks in diffusion, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
+The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. An order is scored by its breaks in diffusion, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
 
 Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. Gate contacts sit on the track midway between the diffusion bands, and poly may run along that track between gates. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion for a fixed number of passes over the best orders. When none routes, it adds one site near the congestion and tries again, up to six times, and otherwise stops with an error.
 
-Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the kit's sg13g2_tech_default.json, or from the row template in tech/template.tcl, whose numbers tests/tech/test_template.py compares with sg13g2_inv_1 in the kit's GDS and LEF.
+Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the kit's sg13g2_tech_default.json, or from the row template in tech/template.tcl, whose numbers tests/tech/test_template.py compares with sg13g2_inv_1 in the kit's GDS and LEF. The template derives the edges of the two diffusion bands from the rule table, each as the tightest of the rules that bound it:
 
-A netlist that ocstrip cannot draw (an unknown model, a floating gate, a port with no device, a width below the kit's minimum, a garbled file) stops the layout stage with `ocstrip: CELL: STAGE: message`, and no partial view is left in build/.
+| Band | y range (um) | Bound by |
+|---|---|---|
+| P diffusion | 2.06 to 3.30 | NW_c above the NWell edge, pSD_i below the top of the pSD box |
+| N diffusion | 0.48 to 1.44 | pSD_j above the substrate tie's pSD, NW_d below the NWell edge |
+
+### Limits
+
+A cell may fold into at most 96 fingers. The largest cells the project plans are 4-2 compressors of about 64 transistors, and the largest netlist of sg13g2_stdcell (sdfrbp_2) folds into 50 fingers, so the limit only stops a slip such as `w=200u` for 2.00u, or a width without a unit, which SPICE reads as metres. The count is made before any finger is built, and a hierarchy that flattens to more devices than the limit is refused before it is expanded.
+
+Every search is bounded by a count, so that no netlist can keep Magic busy without end:
+
+| Search | Bound |
+|---|---|
+| ordering | 48 Euler tries from seed 4242, each improved for at most 24 sweeps and 60,000 column scores |
+| routing | 12 negotiation passes over at most 8 orders, up to 6 added columns, and 1,000,000 grid visits for the whole cell |
+
+A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
+
+### Refused netlists
+
+A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: STAGE: message`, and nothing of that cell is left in build/. The netlist stage refuses an unknown model, a floating gate, a port with no device, a width below the kit's minimum, a number with a suffix other than SPICE's scale factors (t, g, meg, k, mil, m, u, n, p, f, each with an optional unit letter m), a device or a port named twice, a subcircuit defined twice, and a garbled or binary file. The fold stage refuses a cell past the finger limit and gives the count. Magic's log is kept in build/log/ocstrip.CELL.log only when the cell is built. Set OCS_DEBUG to have a failed run print the whole log.
 
 ## Sign-off
 
