@@ -2,10 +2,10 @@
 
 CELLS := ocs_xnx2_1 ocs_mux2t_1
 BUILD := build
+SHELL := /bin/bash
 
 # test cells of the diffusion bands, drawn under build/cases and never shipped
 CASES := ocs_case_n108 ocs_case_n200 ocs_case_full
-SHELL := /bin/bash
 
 OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/template.tcl
 

@@ -144,7 +144,7 @@ Findings of the second round
 ----------------------------
 
 R12 N band bottom
-   The template put the N band at 0.36 um, which allowed only for Act_b above the substrate tie. An inverter with a 1.08 um N device, drawn on that band, failed pSD.j, Cnt.f and Gat.d, and a 2.00 um N device folded into three fingers failed pSD.j and Gat.d (both rerun here with the case cells below, on the layouts of the earlier main). tech/template.tcl now derives every edge of both bands from the rule table, as the tightest of the rules that bound it, and the rule table carries pSD_i and pSD_j for that.
+   The template put the N band at 0.36 um, which allowed only for Act_b above the substrate tie. The case cells below, drawn by the synthesiser as it stood before this fix (commit ff9d18d), failed ``signoff`` drc: ocs_case_n108 (N 1.08 um, folded in two) on pSD.j, Cnt.f and Gat.d, and ocs_case_n200 (N 2.00 um, folded in three) on pSD.j and Gat.d. ocs_case_full passed there too. tech/template.tcl now derives every edge of both bands from the rule table, as the tightest of the rules that bound it, and the rule table carries pSD_i and pSD_j for that.
 
    .. list-table::
       :header-rows: 1

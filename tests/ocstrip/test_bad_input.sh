@@ -3,16 +3,9 @@
 
 set -uo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+test_name=test_bad_input
+source "$(dirname "${BASH_SOURCE[0]}")/checks.sh"
 cases=$root/tests/cases/ocstrip
-passed=0
-failures=0
-
-pass() { echo "test_bad_input: ok: $*"; passed=$((passed + 1)); }
-fail() { echo "test_bad_input: FAIL: $*"; failures=$((failures + 1)); }
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
 
 # Run one netlist into a fresh build folder and keep its status and output
 run_case() {
@@ -40,13 +33,7 @@ check_fault() {
     else
         fail "$label message is not 'ocstrip: $name: $stage: ...$detail'"
     fi
-    local left
-    left=$(find "$build" -type f -print 2>/dev/null | tr '\n' ' ')
-    if [[ -z ${left// /} ]]; then
-        pass "$label leaves no file in its build folder"
-    else
-        fail "$label leaves $left"
-    fi
+    check_no_files "$label" "$build"
 }
 
 # Check that a fold fault counts more fingers than the limit, and at least minimum for its device
@@ -102,13 +89,6 @@ if [[ $status -eq 0 ]]; then
 else
     fail "$name exits with status $status"
 fi
-for file in mag/$name.mag gds/$name.gds lef/$name.lef report/$name.order; do
-    if [[ -s $build/$file ]]; then
-        pass "$name wrote $file"
-    else
-        fail "$name did not write $file"
-    fi
-done
+check_views $name "$build"
 
-echo "test_bad_input: $passed passed, $failures failed"
-[[ $failures -eq 0 ]]
+finish

@@ -3,15 +3,8 @@
 
 set -uo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-passed=0
-failures=0
-
-pass() { echo "test_run_script: ok: $*"; passed=$((passed + 1)); }
-fail() { echo "test_run_script: FAIL: $*"; failures=$((failures + 1)); }
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
+test_name=test_run_script
+source "$(dirname "${BASH_SOURCE[0]}")/checks.sh"
 
 # Poll a condition a fixed number of times, 0.05 s apart
 poll() {
@@ -59,12 +52,7 @@ if poll 400 magic_child; then
     else
         fail "no 'ocstrip: $cell: start: stopped by a signal' message"
     fi
-    left=$(find "$build" -type f 2> /dev/null | tr '\n' ' ')
-    if [[ -z $left ]]; then
-        pass "a stopped run leaves no file in the build folder"
-    else
-        fail "a stopped run leaves $left"
-    fi
+    check_no_files "the stopped $cell" "$build"
 else
     fail "Magic did not start under run.sh"
     kill -TERM "$runner" 2> /dev/null
@@ -82,14 +70,11 @@ else
     fail "good_inverter fails in a path with a space and a brace"
     sed 's/^/    /' "$work/stderr"
 fi
-for view in mag/good_inverter.mag gds/good_inverter.gds lef/good_inverter.lef report/good_inverter.order \
-    log/ocstrip.good_inverter.log; do
-    if [[ -s $folder/build/$view ]]; then
-        pass "wrote $view"
-    else
-        fail "did not write $view"
-    fi
-done
+check_views good_inverter "$folder/build"
+if [[ -s $folder/build/log/ocstrip.good_inverter.log ]]; then
+    pass "good_inverter kept Magic's log"
+else
+    fail "good_inverter kept no log"
+fi
 
-echo "test_run_script: $passed passed, $failures failed"
-[[ $failures -eq 0 ]]
+finish

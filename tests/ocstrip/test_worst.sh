@@ -3,17 +3,10 @@
 
 set -uo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+test_name=test_worst
+source "$(dirname "${BASH_SOURCE[0]}")/checks.sh"
 cases=$root/tests/cases/limits
 cell=worst_fingers
-passed=0
-failures=0
-
-pass() { echo "test_worst: ok: $*"; passed=$((passed + 1)); }
-fail() { echo "test_worst: FAIL: $*"; failures=$((failures + 1)); }
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
 
 # Compare the committed netlist with its generator
 echo "test_worst: regenerating $cell.spice"
@@ -53,24 +46,12 @@ status=$?
 echo "test_worst: run.sh ended with status $status after $((SECONDS - start)) s"
 sed 's/^/    /' "$work/stdout" "$work/stderr"
 if [[ $status -eq 0 ]]; then
-    for view in mag/$cell.mag gds/$cell.gds lef/$cell.lef report/$cell.order; do
-        if [[ -s $build/$view ]]; then
-            pass "$cell wrote $view"
-        else
-            fail "$cell ended with status 0 but wrote no $view"
-        fi
-    done
+    check_views $cell "$build"
 elif [[ $status -eq 1 ]] && grep -q "^ocstrip: $cell: route: routing " "$work/stderr"; then
     pass "$cell ends with a routing error that names the cell and the stage"
-    left=$(find "$build" -type f 2>/dev/null | tr '\n' ' ')
-    if [[ -z $left ]]; then
-        pass "$cell leaves no file in the build folder"
-    else
-        fail "$cell leaves $left"
-    fi
+    check_no_files $cell "$build"
 else
     fail "$cell ended with status $status and no routing error"
 fi
 
-echo "test_worst: $passed passed, $failures failed"
-[[ $failures -eq 0 ]]
+finish
