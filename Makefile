@@ -4,8 +4,8 @@ CELLS := ocs_xnx2_1 ocs_mux2t_1
 BUILD := build
 SHELL := /bin/bash
 
-# test cells of the diffusion bands, drawn under build/cases and never shipped
-CASES := ocs_case_n108 ocs_case_n200 ocs_case_full
+# test cells of the diffusion bands and of big-cell routing, drawn under build/cases and never shipped
+CASES := ocs_case_n108 ocs_case_n200 ocs_case_full ocs_case_fa28
 
 OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/template.tcl
 
@@ -14,7 +14,7 @@ LAYOUTS := $(CELLS:%=$(BUILD)/mag/%.mag)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CASE_LAYOUTS := $(CASES:%=$(BUILD)/cases/mag/%.mag)
 
-.PHONY: all netlists layouts verilog views cases test unit signoff clean
+.PHONY: all netlists layouts verilog views cases test unit signoff ladder clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,6 +63,10 @@ test: all cases
 	signoff run signoff/cases.toml --only drc,lvs || status=1; \
 	signoff run signoff/ocstrip.toml || status=1; \
 	exit $$status
+
+# Draw every cell of the kit's CDL under build/ladder and write reports/ladder.csv
+ladder: tech/rules.tcl
+	python3 ladder/ladder.py $(if $(LADDER_WORKERS),--workers $(LADDER_WORKERS))
 
 clean:
 	rm -rf $(BUILD)

@@ -83,13 +83,13 @@ Summary
    * - R14
      - Widening cannot relieve a crossing overflow at a joined node
      - breaks a requirement
-     - open
-     - the big-cell routing work, which counts crossings against each boundary's capacity in the ordering score (roadmap:ocstrip:crossings)
+     - fixed
+     - order.overflow_hand_count, order.join_at_edge, order.overflow_ranks_before_width and place_route.next_order_before_split in tests/ocstrip/test_routing.tcl
    * - R15
      - A pin smaller than the 2 by 2 block costs more routing nodes, not fewer
      - breaks the routing goal
-     - open
-     - the big-cell routing work, which keeps the 2 by 2 block unless a smaller pin passes the ORFS probe (roadmap:ocstrip:pin_size)
+     - closed, pins kept
+     - route.neighbour_pins in tests/ocstrip/test_routing.tcl, and route.inverter_pins and route.nand2_pins in tests/ocstrip/test_units.tcl
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -176,10 +176,10 @@ R13 Gate contacts of a split column
    Open. Split-gate columns are not drawn yet, so no column holds two gate contacts. The fix, N and P widths that add to at most 1.90 um in a split column with contacts above and below the gap centre, belongs to the cell width work.
 
 R14 Crossings against each boundary's capacity
-   Open. The ordering score does not count crossings yet, and widening is still the router's only relief. The fix belongs to the big-cell routing work.
+   Fixed. The ordering score now counts, at each boundary between sites, the nets that must cross it in Metal1 beyond the tracks that the sites beside it leave free (doc/routing.rst gives the count), and ranks that overflow right after breaks and ahead of width. The router takes all eight kept orders in both finger placements before it adds any site. The test case has five inputs crossing a joined output, which leaves 4 of 9 tracks, so the overflow is 2 by hand and by order::overflow, and 0 with the output column moved to the edge. A second test makes the first order fail and checks that the second is routed with no split.
 
 R15 Pin size
-   Open. Every signal pin is still the 2 by 2 node block that passed the ORFS probe, and no smaller pin has been tried. A change of pin shape belongs to the big-cell routing work and must pass the same probe.
+   Closed with the 2 by 2 block kept. No smaller pin was tried, because pins are not what limits big cells: the 28-transistor adder with equal widths, routed with no pins at all, still left 3 to 5 shared nodes in each of its eight orders (a tclsh run of route::run with an empty port list, during the big-cell routing work). A smaller pin would also have to pass the ORFS probe again. route.neighbour_pins checks two input pins whose gates are one site apart, and both are 2 by 2 blocks with no shared node.
 
 Findings of this project's own runs
 -----------------------------------

@@ -14,13 +14,8 @@ proc draw::rect {layer x0 y0 x1 y1 {net ""}} {
 proc draw::node_xy {node} {
     set site [place::get site]
     set parts [split $node ,]
-    set c [lindex $parts 1]
-    set x [expr {$site * ($c + 0.5)}]
-    if {[lindex $parts 0] eq "m"} {
-        set y [lindex [place::get tracks] [lindex $parts 2]]
-    } else {
-        set y [place::get gateY]
-    }
+    set x [expr {$site * ([lindex $parts 1] + 0.5)}]
+    set y [lindex [place::get tracks] [lindex $parts 2]]
     return [list $x $y]
 }
 
@@ -58,7 +53,6 @@ proc draw::shapes {layout result} {
     set pad [place::get pad]
     set half [expr {[place::get metal] / 2.0}]
     set metalPad [place::get metalPad]
-    set gateY [place::get gateY]
     set routes [dict get $result routes]
 
     # diffusion and poly
@@ -72,7 +66,6 @@ proc draw::shapes {layout result} {
         set x [dict get $poly x]
         set net [dict get $poly net]
         lappend shapes [rect poly [expr {$x - $halfGate}] [dict get $poly y0] [expr {$x + $halfGate}] [dict get $poly y1] $net]
-        lappend shapes [rect poly [expr {$x - $pad}] [expr {$gateY - $pad}] [expr {$x + $pad}] [expr {$gateY + $pad}] $net]
     }
 
     # routed nodes, edges, vias and pins
@@ -81,7 +74,6 @@ proc draw::shapes {layout result} {
         foreach node [dict get $route nodes] {
             lassign [node_xy $node] x y
             if {[string index $node 0] eq "p"} {
-                lappend shapes [rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}] $net]
                 continue
             }
             lappend shapes [rect m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net]
@@ -100,10 +92,11 @@ proc draw::shapes {layout result} {
             set layerFrom [string index $from 0]
             set layerTo [string index $to 0]
             if {$layerFrom ne $layerTo} {
-                # poly contact on the gate row
-                lappend shapes [rect poly [expr {$x0 - $pad}] [expr {$gateY - $pad}] [expr {$x0 + $pad}] [expr {$gateY + $pad}] $net]
-                lappend shapes [rect m1 [expr {$x0 - $metalPad}] [expr {$gateY - $half}] [expr {$x0 + $metalPad}] [expr {$gateY + $half}] $net]
-                lappend shapes [rect pc [expr {$x0 - $cut}] [expr {$gateY - $cut}] [expr {$x0 + $cut}] [expr {$gateY + $cut}] $net]
+                # gate contact, with the gate's poly carried to it where it lies outside the gate
+                lappend shapes [rect poly [expr {$x0 - $pad}] [expr {$y0 - $pad}] [expr {$x0 + $pad}] [expr {$y0 + $pad}] $net]
+                lappend shapes [rect m1 [expr {$x0 - $metalPad}] [expr {$y0 - $half}] [expr {$x0 + $metalPad}] [expr {$y0 + $half}] $net]
+                lappend shapes [rect pc [expr {$x0 - $cut}] [expr {$y0 - $cut}] [expr {$x0 + $cut}] [expr {$y0 + $cut}] $net]
+                lappend shapes {*}[gate_stub $layout [expr {$layerFrom eq "p" ? $from : $to}] $net]
                 continue
             }
             set lowX [expr {min($x0, $x1)}]
@@ -111,11 +104,14 @@ proc draw::shapes {layout result} {
             set lowY [expr {min($y0, $y1)}]
             set highY [expr {max($y0, $y1)}]
             if {$layerFrom eq "p"} {
-                lappend shapes [rect poly $lowX [expr {$gateY - $pad}] $highX [expr {$gateY + $pad}] $net]
+                lappend shapes [rect poly [expr {$lowX - $halfGate}] [expr {$lowY - $halfGate}] \
+                    [expr {$highX + $halfGate}] [expr {$highY + $halfGate}] $net]
+                lappend shapes {*}[gate_stub $layout $from $net] {*}[gate_stub $layout $to $net]
             } else {
                 lappend shapes [rect m1 [expr {$lowX - $half}] [expr {$lowY - $half}] [expr {$highX + $half}] [expr {$highY + $half}] $net]
             }
         }
+        lappend shapes {*}[pad_fills $route $net]
         set pin [dict get $route pin]
         if {$pin ne ""} {
             set members [route::block_nodes $pin]
@@ -149,6 +145,57 @@ proc draw::shapes {layout result} {
         }
     }
     return $shapes
+}
+
+# Poly between a gate pad and the net's own poly on the next track of its column
+# A pad reaches 0.15 um towards the next track, so a poly wire that leaves there sideways would
+# leave a notch of 0.125 um against Gat.b unless the space between them is filled.
+proc draw::pad_fills {route net} {
+    set pads {}
+    set sideways {}
+    foreach edge [dict get $route edges] {
+        lassign $edge from to
+        set fromLayer [string index $from 0]
+        set toLayer [string index $to 0]
+        if {$fromLayer ne $toLayer} {
+            lappend pads [expr {$fromLayer eq "p" ? $from : $to}]
+        } elseif {$fromLayer eq "p" && [lindex [split $from ,] 2] == [lindex [split $to ,] 2]} {
+            lappend sideways $from $to
+        }
+    }
+    set pad [place::get pad]
+    set shapes {}
+    foreach node [lsort -unique $pads] {
+        lassign [split $node ,] layer c k
+        foreach next [list [expr {$k - 1}] [expr {$k + 1}]] {
+            set other "p,$c,$next"
+            if {$other in $pads || $other in $sideways} {
+                lassign [node_xy $node] x y
+                lassign [node_xy $other] x1 y1
+                lappend shapes [rect poly [expr {$x - $pad}] [expr {min($y, $y1)}] [expr {$x + $pad}] [expr {max($y, $y1)}] $net]
+            }
+        }
+    }
+    return $shapes
+}
+
+# Poly from a gate column's drawn gate to a node of that column outside it
+proc draw::gate_stub {layout node net} {
+    lassign [split $node ,] layer c k
+    foreach poly [dict get $layout polys] {
+        if {[dict get $poly site] != $c} {
+            continue
+        }
+        lassign [node_xy $node] x y
+        set half [expr {[place::get poly] / 2.0}]
+        if {$y < [dict get $poly y0]} {
+            return [list [rect poly [expr {$x - $half}] $y [expr {$x + $half}] [dict get $poly y0] $net]]
+        }
+        if {$y > [dict get $poly y1]} {
+            return [list [rect poly [expr {$x - $half}] [dict get $poly y1] [expr {$x + $half}] $y $net]]
+        }
+    }
+    return {}
 }
 
 # Area of a union of rectangles

@@ -1,7 +1,9 @@
 # ocstrip cell synthesiser
 
 namespace eval ocs {
-    variable widen 6
+    variable splits 16
+    variable rounds 6
+    variable attempts 2
     variable stage start
 }
 
@@ -35,54 +37,98 @@ proc ocs::directions {ports devices} {
     return $result
 }
 
-# Place and route the candidate orders, widening by one column at the congestion when none routes
+# Place and route the candidate orders in each finger placement, then split the closest one
+# An order that fails is replaced by the next before any site is added, because a site added
+# beside a joined output gives no track. A split adds a site where neither row has diffusion,
+# so that poly can carry a net under the Metal1 of others there.
 proc ocs::place_and_route {candidates uses ports} {
-    variable widen
+    variable splits
+    variable rounds
+    variable attempts
     route::reset
-    set gaps [lrepeat [llength $candidates] {}]
-    for {set attempt 0} {$attempt <= $widen} {incr attempt} {
+    set tried {}
+    foreach mode {near far} {
         set index 0
         foreach candidate $candidates {
-            set columns [dict get $candidate columns]
-            set layout [place::layout $columns $uses [lindex $gaps $index]]
-            if {[catch {route::run $layout $ports} result options]} {
-                return -options $options "$result, on order [expr {$index + 1}] of [llength $candidates] with $attempt added columns"
-            }
-            if {[dict get $result ok]} {
-                return [list $candidate $layout $result $attempt]
-            }
-            lset gaps $index [concat [lindex $gaps $index] [widen_at $layout $result [lindex $gaps $index]]]
             incr index
+
+            # keep half of the grid visits for the splits
+            if {[llength $tried] && $route::visits > $route::budget / 2} {
+                break
+            }
+            set layout [place::layout [dict get $candidate columns] $uses {} $mode]
+            set result [route_one $layout $ports "order $index of [llength $candidates], $mode fingers"]
+            if {[dict get $result ok]} {
+                return [list $candidate $layout $result 0]
+            }
+            set misses [expr {[dict get $result failed] eq "" ? [llength [dict get $result congested]] : 1000}]
+            lappend tried [list $misses [dict get $layout width] $candidate $mode $layout $result $index]
+        }
+    }
+
+    # split the closest placements in turn
+    foreach closest [lrange [lsort -integer -index 1 [lsort -integer -index 0 $tried]] 0 [expr {$attempts - 1}]] {
+        lassign $closest misses width candidate mode layout result index
+        set gaps {}
+        for {set round 1} {$round <= $rounds} {incr round} {
+            set added [split_at $layout $result $gaps $splits]
+            if {![llength $added]} {
+                break
+            }
+            lappend gaps {*}$added
+            set layout [place::layout [dict get $candidate columns] $uses $gaps $mode]
+            set result [route_one $layout $ports "order $index, $mode fingers, [llength $gaps] splits"]
+            if {[dict get $result ok]} {
+                return [list $candidate $layout $result [llength $gaps]]
+            }
         }
     }
     set detail [dict get $result failed]
     if {$detail eq ""} {
-        set detail "[llength [dict get $result congested]] shared nodes"
+        set count [llength [dict get $result congested]]
+        set detail "$count [expr {$count == 1 ? "node" : "nodes"}] shared"
     }
-    error "routing failed for [llength $candidates] orders after [dict get $result passes] passes and $widen added columns ($detail)"
+    error "routing failed for [llength $candidates] orders in both finger placements, and last for order $index with [llength $gaps] splits after [dict get $result passes] passes ($detail)"
 }
 
-# Column before which to add a site: the one nearest the congestion
-proc ocs::widen_at {layout result gaps} {
+proc ocs::route_one {layout ports where} {
+    if {[catch {route::run $layout $ports} result options]} {
+        return -options $options "$result, on $where"
+    }
+    return $result
+}
+
+# Boundaries to split: for each congested node the free one nearest to it, within the limit
+proc ocs::split_at {layout result gaps limit} {
     set positions [dict get $layout positions]
     set sites {}
     foreach node [dict get $result congested] {
         lappend sites [lindex [split $node ,] 1]
     }
-    if {![llength $sites]} {
-        set sites [lindex $positions [expr {[llength $positions] / 2}]]
+    if {![llength $sites] && [dict get $result failed] ne ""} {
+        lappend sites [lindex $positions [expr {[llength $positions] / 2}]]
     }
-    set mean [expr {[tcl::mathop::+ {*}$sites] / double([llength $sites])}]
-    set gap 0
-    for {set index 0} {$index < [llength $positions]} {incr index} {
-        if {[lindex $positions $index] <= $mean} {
-            set gap $index
+    set added {}
+    foreach site [lsort -integer $sites] {
+        if {[llength $gaps] + [llength $added] >= $limit} {
+            break
+        }
+        set best ""
+        for {set index 1} {$index < [llength $positions]} {incr index} {
+            if {$index in $gaps || $index in $added} {
+                continue
+            }
+            set middle [expr {([lindex $positions [expr {$index - 1}]] + [lindex $positions $index]) / 2.0}]
+            set distance [expr {abs($middle - $site)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $index]
+            }
+        }
+        if {$best ne ""} {
+            lappend added [lindex $best 1]
         }
     }
-    if {$gap in $gaps} {
-        set gap [expr {($gap + [llength $gaps]) % [llength $positions]}]
-    }
-    return $gap
+    return $added
 }
 
 # Build one cell from its netlist into the build folder
@@ -103,7 +149,7 @@ proc ocs::run {root cell netlistPath buildDir} {
         set ordered [order::run $fingers $ports]
     }
     in_stage route {
-        lassign [place_and_route [dict get $ordered candidates] [dict get $ordered uses] $ports] chosen layout result widened
+        lassign [place_and_route [dict get $ordered candidates] [dict get $ordered uses] $ports] chosen layout result splits
         set result [route::fill_contacts $result $layout]
     }
     in_stage draw {
@@ -150,7 +196,8 @@ proc ocs::run {root cell netlistPath buildDir} {
         write::report [file join $temp $cell.order] [dict create cell $cell \
             transistors [llength $devices] fingers [llength $fingers] \
             columns [llength [dict get $layout columns]] breaks [dict get $chosen breaks] \
-            width_sites $width routing_passes [dict get $result passes] widened $widened \
+            width_sites $width routing_passes [dict get $result passes] splits $splits \
+            fingers_placed [dict get $layout mode] \
             grid_visits "$route::visits of $route::budget" order $order]
 
         foreach {name folder} {mag mag gds gds lef lef order report} {

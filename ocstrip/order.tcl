@@ -6,6 +6,7 @@ namespace eval order {
     variable sweeps 24
     variable keep 8
     variable effort 60000
+    variable budget 300000
 }
 
 # Pair P and N fingers that share a gate net
@@ -128,10 +129,12 @@ proc order::orient {columns} {
     return [list [expr {$pBreaks + $nBreaks}] $oriented]
 }
 
-# Score an order: breaks, then width, then net span
+# Score an order: breaks, then crossings over the free tracks, then width, then net span
 proc order::score {columns uses} {
     lassign [orient $columns] breaks oriented
-    set sites [place::width [place::positions $oriented $uses]]
+    set positions [place::positions $oriented $uses]
+    set sites [place::width $positions]
+    set overflow [overflow $oriented $positions $uses]
     set first [dict create]
     set last [dict create]
     set position 0
@@ -158,7 +161,112 @@ proc order::score {columns uses} {
     dict for {net start} $first {
         incr span [expr {[dict get $last $net] - $start}]
     }
-    return [list $breaks $sites $span]
+    return [list $breaks $overflow $sites $span]
+}
+
+# Nets that must cross each site boundary in Metal1, beyond the tracks that the sites beside it
+# leave free
+# A gate contact takes one track and a diffusion contact one more, a supply contact also the
+# track beside its rail, and a net joined from N to P diffusion at one site the tracks between.
+# Neighbouring columns of one gate net join by poly and take no track.
+proc order::overflow {columns positions uses} {
+    variable limits
+    if {![info exists limits]} {
+        set tracks [llength [place::get tracks]]
+        set limits [dict create tracks $tracks \
+            join [expr {[lindex [place::get bands p tracks] 0] - [lindex [place::get bands n tracks] end] + 1}]]
+    }
+    set tracks [dict get $limits tracks]
+    set join [dict get $limits join]
+    set blocked [dict create]
+    set contacts [dict create]
+    set terminals [dict create]
+    set index 0
+    foreach column $columns x $positions {
+        dict incr blocked $x
+        dict lappend terminals [dict get $column gate] [list $x $index]
+        incr index
+    }
+    foreach type {p n} {
+        set beforeX ""
+        set index 0
+        foreach column $columns x $positions {
+            set finger [dict get $column $type]
+            if {$finger ne ""} {
+                set left [dict get $finger left]
+                if {$beforeX eq ""} {
+                    dict lappend contacts [expr {$x - 1}] [list $type $left]
+                } elseif {$beforeIndex == $index - 1 && $beforeRight eq $left && $beforeWidth == [dict get $finger w]} {
+                    if {[dict get $uses $left] > 2} {
+                        dict lappend contacts [expr {$beforeX + 1}] [list $type $left]
+                    }
+                } else {
+                    dict lappend contacts [expr {$beforeX + 1}] [list $type $beforeRight]
+                    dict lappend contacts [expr {$x - 1}] [list $type $left]
+                }
+                set beforeX $x
+                set beforeIndex $index
+                set beforeRight [dict get $finger right]
+                set beforeWidth [dict get $finger w]
+            }
+            incr index
+        }
+        if {$beforeX ne ""} {
+            dict lappend contacts [expr {$beforeX + 1}] [list $type $beforeRight]
+        }
+    }
+    dict for {x list} $contacts {
+        set seen {}
+        foreach item $list {
+            lassign $item type net
+            dict lappend terminals $net [list $x ""]
+            if {$net eq "VDD" || $net eq "VSS"} {
+                dict incr blocked $x 2
+            } elseif {$net in $seen} {
+                dict incr blocked $x [expr {$join - 1}]
+            } else {
+                dict incr blocked $x
+            }
+            lappend seen $net
+        }
+    }
+
+    # demand at the boundary after each site, as a running sum of starts and ends
+    set width [expr {[lindex $positions end] + 2}]
+    set change [lrepeat [expr {$width + 1}] 0]
+    dict for {net list} $terminals {
+        if {$net in {VDD VSS}} {
+            continue
+        }
+        set list [lsort -integer -index 0 $list]
+        set last [lindex $list 0]
+        foreach item [lrange $list 1 end] {
+            lassign $last a aColumn
+            lassign $item b bColumn
+            set last $item
+            if {$a == $b || ($aColumn ne "" && $bColumn ne "" && $bColumn == $aColumn + 1)} {
+                continue
+            }
+            lset change $a [expr {[lindex $change $a] + 1}]
+            lset change $b [expr {[lindex $change $b] - 1}]
+        }
+    }
+    set free [lrepeat [expr {$width + 1}] $tracks]
+    dict for {x count} $blocked {
+        lset free $x [expr {$tracks - $count}]
+    }
+    set overflow 0
+    set demand 0
+    for {set s 0} {$s < $width} {incr s} {
+        incr demand [lindex $change $s]
+        if {$demand > 0} {
+            set room [expr {min([lindex $free $s], [lindex $free [expr {$s + 1}]])}]
+            if {$demand > $room} {
+                incr overflow [expr {$demand - $room}]
+            }
+        }
+    }
+    return $overflow
 }
 
 proc order::better {a b} {
@@ -242,9 +350,8 @@ proc order::euler_seed {columns type} {
 # Improve an order by swaps, moves and reversals
 # The work of one run is bounded by the columns it scores, so that a wide cell stops
 # after a fixed amount of work rather than after count squared times the sweeps.
-proc order::improve {columns uses} {
+proc order::improve {columns uses effort} {
     variable sweeps
-    variable effort
     set best [score $columns $uses]
     set count [llength $columns]
     set spent $count
@@ -288,14 +395,19 @@ proc order::run {fingers ports} {
     variable seed
     variable tries
     variable keep
+    variable effort
+    variable budget
+    variable limits
+    unset -nocomplain limits
     expr {srand($seed)}
     set columns [pair $fingers]
     set uses [net_uses $fingers $ports]
     set found {}
-    lappend found [improve $columns $uses]
+    set share [expr {min($effort, $budget / ($tries + 1))}]
+    lappend found [improve $columns $uses $share]
     for {set try 0} {$try < $tries} {incr try} {
         set type [expr {$try % 2 ? "n" : "p"}]
-        lappend found [improve [euler_seed $columns $type] $uses]
+        lappend found [improve [euler_seed $columns $type] $uses $share]
     }
     set candidates {}
     set seen [dict create]

@@ -103,7 +103,14 @@ proc place::limits {} {
 }
 
 # Gate steps needed between two fingers of one row
-proc place::steps_between {left leftPosition right rightPosition uses} {
+# An added site splits both rows, so that its column is free of diffusion and poly may cross
+# there from rail to rail.
+proc place::steps_between {left leftPosition right rightPosition uses {gaps {}}} {
+    foreach gap $gaps {
+        if {$gap > $leftPosition && $gap <= $rightPosition} {
+            return [list [expr {[get steps break] + 1}] break]
+        }
+    }
     set net [dict get $left right]
     if {$rightPosition == $leftPosition + 1 && $net eq [dict get $right left]
         && [dict get $left w] == [dict get $right w]} {
@@ -133,13 +140,13 @@ proc place::positions {columns uses {gaps {}}} {
             set before [dict get $previous $type]
             if {$before ne ""} {
                 lassign $before beforeIndex beforeFinger
-                set need [lindex [steps_between $beforeFinger $beforeIndex $finger $index $uses] 0]
+                set need [lindex [steps_between $beforeFinger $beforeIndex $finger $index $uses $gaps] 0]
                 set x [expr {max($x, [lindex $positions $beforeIndex] + $need)}]
             }
             dict set previous $type [list $index $finger]
         }
-        if {$index in $gaps} {
-            incr x
+        if {$index in $gaps && $index > 0} {
+            set x [expr {max($x, [lindex $positions end] + [get steps break] + 1)}]
         }
         lappend positions $x
         incr index
@@ -151,8 +158,11 @@ proc place::width {positions} {
     return [expr {[lindex $positions end] + 2}]
 }
 
-# Vertical extent of a finger's diffusion, covering the most contact tracks next to the gate row
-proc place::finger_span {type width} {
+# Vertical extent of a finger
+# Near: the finger covers the most contact tracks next to the gap. Far: it sits as far from the
+# gap as one contact track allows, so that narrow fingers leave the gap's edge free for gate
+# contacts and poly.
+proc place::finger_span {type width {mode near}} {
     set band [get bands $type]
     set enclose [get enclose]
     set tracks [get tracks]
@@ -164,6 +174,18 @@ proc place::finger_span {type width} {
     set inside [dict get $band tracks]
     if {$type eq "n"} {
         set inside [lreverse $inside]
+    }
+    if {$mode eq "far"} {
+        set far [lindex $tracks [lindex $inside end]]
+        if {2 * $enclose > $width + 1e-9} {
+            error "finger width $width um holds no contact"
+        }
+        if {$type eq "n"} {
+            set bottom [expr {max($low, $far + $enclose - $width)}]
+            return [list $bottom [expr {$bottom + $width}]]
+        }
+        set top [expr {min($high, $far - $enclose + $width)}]
+        return [list [expr {$top - $width}] $top]
     }
     for {set count [llength $inside]} {$count > 0} {incr count -1} {
         set near [lindex $tracks [lindex $inside 0]]
@@ -199,7 +221,7 @@ proc place::contact_tracks {span} {
 }
 
 # Full geometry of an ordered, oriented set of columns
-proc place::layout {columns uses {gaps {}}} {
+proc place::layout {columns uses {gaps {}} {mode near}} {
     set site [get site]
     set positions [positions $columns $uses $gaps]
     set width [width $positions]
@@ -220,14 +242,14 @@ proc place::layout {columns uses {gaps {}}} {
         set count [llength $row]
         for {set k 0} {$k < $count} {incr k} {
             lassign [lindex $row $k] index x finger
-            set span [finger_span $type [dict get $finger w]]
+            set span [finger_span $type [dict get $finger w] $mode]
             set centre [expr {$site * ($x + 0.5)}]
 
             # left end of this finger
             set leftKind end
             if {$k > 0} {
                 lassign [lindex $row [expr {$k - 1}]] beforeIndex beforeX beforeFinger
-                set leftKind [lindex [steps_between $beforeFinger $beforeIndex $finger $index $uses] 1]
+                set leftKind [lindex [steps_between $beforeFinger $beforeIndex $finger $index $uses $gaps] 1]
             }
             if {$leftKind in {end break}} {
                 set contactX [expr {$site * ($x - 0.5) + $nudge}]
@@ -247,7 +269,7 @@ proc place::layout {columns uses {gaps {}}} {
             set rightKind end
             if {$k < $count - 1} {
                 lassign [lindex $row [expr {$k + 1}]] afterIndex afterX afterFinger
-                set rightKind [lindex [steps_between $finger $index $afterFinger $afterIndex $uses] 1]
+                set rightKind [lindex [steps_between $finger $index $afterFinger $afterIndex $uses $gaps] 1]
             }
             if {$rightKind in {end break}} {
                 set contactX [expr {$site * ($x + 1.5) - $nudge}]
@@ -282,6 +304,120 @@ proc place::layout {columns uses {gaps {}}} {
         lappend polys [dict create site $x x $centre y0 $low y1 $high net [dict get $column gate]]
         incr index
     }
-    return [dict create width $width positions $positions polys $polys diffusions $diffusions \
-        contacts $contacts columns $columns]
+    set layout [dict create width $width positions $positions polys $polys diffusions $diffusions \
+        contacts $contacts columns $columns mode $mode]
+    dict set layout poly [poly_grid $layout]
+    return $layout
+}
+
+# Gap between two boxes along each axis, negative where they overlap
+proc place::box_gaps {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {max($bx0 - $ax1, $ax0 - $bx1)}] [expr {max($by0 - $ay1, $ay0 - $by1)}]]
+}
+
+# Whether a poly box keeps Gat_d from every diffusion
+# Both gaps must fall short for a violation, which is the square measure and never looser than
+# the Euclidean one of the deck.
+proc place::poly_clear {box diffusions} {
+    set space [rule Gat_d]
+    foreach diffusion $diffusions {
+        lassign [box_gaps $box $diffusion] dx dy
+        if {$dx < $space - 1e-9 && $dy < $space - 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Poly resources: contactable nodes, the wires between them, and the gate that owns a column
+proc place::poly_grid {layout} {
+    set site [get site]
+    set tracks [get tracks]
+    set pad [get pad]
+    set half [expr {[get poly] / 2.0}]
+    set width [dict get $layout width]
+    set boxes {}
+    foreach diffusion [dict get $layout diffusions] {
+        lappend boxes [list [dict get $diffusion x0] [dict get $diffusion y0] \
+            [dict get $diffusion x1] [dict get $diffusion y1]]
+    }
+    set gates [dict create]
+    foreach poly [dict get $layout polys] {
+        dict set gates [dict get $poly site] $poly
+    }
+
+    # contactable nodes: a pad keeps Gat_d, so its cut keeps Cnt_e, from every diffusion
+    set nodes [dict create]
+    set terminals [dict create]
+    for {set c 0} {$c < $width} {incr c} {
+        set x [expr {$site * ($c + 0.5)}]
+        set k 0
+        foreach y $tracks {
+            set box [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
+            if {[poly_clear $box $boxes]} {
+                set owner ""
+                if {[dict exists $gates $c]} {
+                    set gate [dict get $gates $c]
+                    set owner [dict get $gate net]
+                    set y0 [dict get $gate y0]
+                    set y1 [dict get $gate y1]
+                    set stub [expr {$y < $y0 ? [list $y $y0] : ($y > $y1 ? [list $y1 $y] : {})}]
+                    if {![llength $stub]} {
+                        dict lappend terminals $c "p,$c,$k"
+                    } elseif {[poly_clear [list [expr {$x - $half}] [lindex $stub 0] [expr {$x + $half}] [lindex $stub 1]] $boxes]} {
+                        dict lappend terminals $c "p,$c,$k"
+                    }
+                }
+                dict set nodes "p,$c,$k" $owner
+            }
+            incr k
+        }
+    }
+
+    # wires between neighbouring nodes; a gate column's own poly joins its nodes inside the gate
+    set edges {}
+    dict for {node owner} $nodes {
+        lassign [split $node ,] layer c k
+        set x [expr {$site * ($c + 0.5)}]
+        set y [lindex $tracks $k]
+        set up "p,$c,[expr {$k + 1}]"
+        if {[dict exists $nodes $up]} {
+            set top [lindex $tracks [expr {$k + 1}]]
+            set parts [list [list $y $top]]
+            if {[dict exists $gates $c]} {
+                set y0 [dict get $gates $c y0]
+                set y1 [dict get $gates $c y1]
+                set parts {}
+                if {$y < $y0} {
+                    lappend parts [list $y [expr {min($top, $y0)}]]
+                }
+                if {$top > $y1} {
+                    lappend parts [list [expr {max($y, $y1)}] $top]
+                }
+            }
+            set clear 1
+            foreach part $parts {
+                lassign $part low high
+                if {![poly_clear [list [expr {$x - $half}] $low [expr {$x + $half}] $high] $boxes]} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                lappend edges [list $node $up]
+            }
+        }
+        set right "p,[expr {$c + 1}],$k"
+        if {[dict exists $nodes $right]} {
+            set other [dict get $nodes $right]
+            if {$owner eq "" || $other eq "" || $owner eq $other} {
+                set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $site + $half}] [expr {$y + $half}]]
+                if {[poly_clear $box $boxes]} {
+                    lappend edges [list $node $right]
+                }
+            }
+        }
+    }
+    return [dict create nodes $nodes terminals $terminals edges $edges]
 }

@@ -1,9 +1,10 @@
 # Metal1 and GatPoly router
 
 namespace eval route {
-    variable passes 12
-    variable cost [dict create metal 2 poly 6 via 6 window 3 shared 40 history 8]
-    variable budget 1000000
+    variable passes 30
+    variable stall 10
+    variable cost [dict create metal 2 poly 6 via 6 window 3 shared 4 history 20 growth 1.1]
+    variable budget 2000000
     variable visits 0
 }
 
@@ -13,69 +14,73 @@ proc route::reset {} {
     set visits 0
 }
 
-# Build the routing grid for one placement
+# Build the routing grid for one placement: Metal1 on every site and track, poly where it fits
 proc route::build {layout} {
+    variable cost
     set width [dict get $layout width]
     set rows [llength [place::get tracks]]
-    set gateRow [place::get gateRow]
-    set nodes [dict create]
+    set poly [dict get $layout poly]
+    set adjacent [dict create]
     set fixed [dict create]
     set window [dict create]
+    set shadows [dict create]
+
+    # Metal1 steps
     for {set c 0} {$c < $width} {incr c} {
         for {set k 0} {$k < $rows} {incr k} {
-            dict set nodes "m,$c,$k" {}
+            set links {}
+            foreach {dc dk} {1 0 -1 0 0 1 0 -1} {
+                set c1 [expr {$c + $dc}]
+                set k1 [expr {$k + $dk}]
+                if {$c1 >= 0 && $c1 < $width && $k1 >= 0 && $k1 < $rows} {
+                    lappend links "m,$c1,$k1" [dict get $cost metal]
+                }
+            }
+            dict set adjacent "m,$c,$k" $links
         }
     }
 
-    # poly runs on the gate row between the outer gates
-    set sites {}
-    foreach poly [dict get $layout polys] {
-        lappend sites [dict get $poly site]
+    # poly nodes, their contacts to Metal1 and the wires between them
+    dict for {node owner} [dict get $poly nodes] {
+        lassign [split $node ,] layer c k
+        dict lappend adjacent $node "m,$c,$k" [dict get $cost via]
+        dict lappend adjacent "m,$c,$k" $node [dict get $cost via]
+        if {$owner ne ""} {
+            dict set fixed $node $owner
+        }
+        set near {}
+        foreach dk {1 -1} {
+            set other "p,$c,[expr {$k + $dk}]"
+            if {[dict exists $poly nodes $other]} {
+                lappend near $other
+            }
+        }
+        dict set shadows $node $near
     }
-    set low [tcl::mathfunc::min {*}$sites]
-    set high [tcl::mathfunc::max {*}$sites]
-    for {set c $low} {$c <= $high} {incr c} {
-        dict set nodes "p,$c" {}
-    }
-    foreach poly [dict get $layout polys] {
-        dict set fixed "p,[dict get $poly site]" [dict get $poly net]
+    foreach edge [dict get $poly edges] {
+        lassign $edge from to
+        dict lappend adjacent $from $to [dict get $cost poly]
+        dict lappend adjacent $to $from [dict get $cost poly]
     }
     foreach contact [dict get $layout contacts] {
         foreach k [dict get $contact tracks] {
             dict set window "m,[dict get $contact site],$k" [dict get $contact net]
         }
     }
-    return [dict create width $width rows $rows gateRow $gateRow nodes $nodes fixed $fixed window $window]
+    return [dict create width $width rows $rows adjacent $adjacent fixed $fixed window $window \
+        shadows $shadows]
 }
 
 # Neighbours of a node with the cost of the step
 proc route::neighbours {grid node} {
-    variable cost
-    set nodes [dict get $grid nodes]
-    set result {}
-    set parts [split $node ,]
-    if {[lindex $parts 0] eq "m"} {
-        lassign $parts layer c k
-        foreach {dc dk} {1 0 -1 0 0 1 0 -1} {
-            set next "m,[expr {$c + $dc}],[expr {$k + $dk}]"
-            if {[dict exists $nodes $next]} {
-                lappend result $next [dict get $cost metal]
-            }
-        }
-        if {$k == [dict get $grid gateRow] && [dict exists $nodes "p,$c"]} {
-            lappend result "p,$c" [dict get $cost via]
-        }
-    } else {
-        lassign $parts layer c
-        foreach dc {1 -1} {
-            set next "p,[expr {$c + $dc}]"
-            if {[dict exists $nodes $next]} {
-                lappend result $next [dict get $cost poly]
-            }
-        }
-        lappend result "m,$c,[dict get $grid gateRow]" [dict get $cost via]
-    }
-    return $result
+    return [dict get $grid adjacent $node]
+}
+
+# Poly nodes that a contact's pad at this node keeps from other nets, because a pad on the next
+# track of the same column breaks Gat_b
+proc route::via_shadow {grid from to} {
+    set poly [expr {[string index $from 0] eq "p" ? $from : $to}]
+    return [dict get $grid shadows $poly]
 }
 
 # Cost of entering a node for a net, or -1 where it is barred
@@ -105,10 +110,26 @@ proc route::enter_cost {grid state net node} {
     return $extra
 }
 
-# Cheapest path from the tree or the sources to a goal; the goal command gives a node's finishing cost
+# Cheapest path from the tree or the sources to a goal
+# The goal is either a dict of target nodes, reached at no extra cost, or a command that gives a
+# node's finishing cost.
+# The costs of enter_cost are read inline here, because this loop takes most of the run time.
 proc route::search {grid state net tree sources goal} {
     variable budget
     variable visits
+    variable cost
+    set adjacent [dict get $grid adjacent]
+    set shadows [dict get $grid shadows]
+    set fixed [dict get $grid fixed]
+    set window [dict get $grid window]
+    set owners [dict get $state owners]
+    set history [dict get $state history]
+    set penalty [dict get $state penalty]
+    set windowCost [dict get $cost window]
+    set targets ""
+    if {[lindex $goal 0] eq "targets"} {
+        set targets [lindex $goal 1]
+    }
     set distance [dict create]
     set from [dict create]
     set buckets [dict create]
@@ -142,14 +163,46 @@ proc route::search {grid state net tree sources goal} {
             if {[incr visits] > $budget} {
                 error "routing stopped at the limit of $budget grid visits"
             }
-            lassign [{*}$goal $node] finish info
-            if {$finish >= 0 && ($best eq "" || $level + $finish < $bestTotal)} {
-                set best $node
-                set bestTotal [expr {$level + $finish}]
-                set bestInfo $info
+            if {$targets ne ""} {
+                if {[dict exists $targets $node]} {
+                    set best $node
+                    set bestTotal $level
+                    break
+                }
+            } else {
+                lassign [{*}$goal $node] finish info
+                if {$finish >= 0 && ($best eq "" || $level + $finish < $bestTotal)} {
+                    set best $node
+                    set bestTotal [expr {$level + $finish}]
+                    set bestInfo $info
+                }
             }
-            foreach {next step} [neighbours $grid $node] {
-                set extra [enter_cost $grid $state $net $next]
+            set layer [string index $node 0]
+            foreach {next step} [dict get $adjacent $node] {
+                set entered [list $next]
+                if {[string index $next 0] ne $layer} {
+                    lappend entered {*}[dict get $shadows [expr {$layer eq "p" ? $node : $next}]]
+                }
+                set extra 0
+                foreach member $entered {
+                    if {[dict exists $fixed $member] && [dict get $fixed $member] ne $net} {
+                        set extra -1
+                        break
+                    }
+                    if {[dict exists $owners $member]} {
+                        foreach owner [dict get $owners $member] {
+                            if {$owner ne $net} {
+                                incr extra $penalty
+                            }
+                        }
+                    }
+                    if {[dict exists $window $member] && [dict get $window $member] ne $net} {
+                        incr extra $windowCost
+                    }
+                    if {[dict exists $history $member]} {
+                        incr extra [dict get $history $member]
+                    }
+                }
                 if {$extra < 0} {
                     continue
                 }
@@ -174,11 +227,9 @@ proc route::search {grid state net tree sources goal} {
     return [list [lreverse $path] $bestInfo]
 }
 
-proc route::is_target {targets node} {
-    return [list [expr {[dict exists $targets $node] ? 0 : -1}] {}]
-}
 
 # Terminals of every net: lists of candidate nodes
+# Every contactable node of a gate column is a candidate, since the gate's own poly joins them.
 proc route::terminals {layout} {
     set terminals [dict create]
     foreach contact [dict get $layout contacts] {
@@ -188,8 +239,13 @@ proc route::terminals {layout} {
         }
         dict lappend terminals [dict get $contact net] $candidates
     }
+    set gates [dict get $layout poly terminals]
     foreach poly [dict get $layout polys] {
-        dict lappend terminals [dict get $poly net] [list "p,[dict get $poly site]"]
+        set site [dict get $poly site]
+        if {![dict exists $gates $site]} {
+            error "the gate of net [dict get $poly net] at site $site has no room for a contact"
+        }
+        dict lappend terminals [dict get $poly net] [dict get $gates $site]
     }
     return $terminals
 }
@@ -291,7 +347,7 @@ proc route::route_net {grid state net terminals isPort} {
                 dict set targets $candidate 1
             }
         }
-        set found [search $grid $state $net $tree $sources [list route::is_target $targets]]
+        set found [search $grid $state $net $tree $sources [list targets $targets]]
         if {![llength $found]} {
             return ""
         }
@@ -307,9 +363,10 @@ proc route::route_net {grid state net terminals isPort} {
         if {$net ni {VDD VSS}} {
             set sources {}
         }
+        set tree [join_gates $tree $terminals]
     }
     if {![llength $tree]} {
-        set tree [list [lindex $terminals 0 0]]
+        set tree [join_gates [list [lindex $terminals 0 0]] $terminals]
     }
     set pin ""
     if {$isPort} {
@@ -332,7 +389,38 @@ proc route::route_net {grid state net terminals isPort} {
             }
         }
     }
-    return [dict create nodes $tree edges $edges pin $pin]
+    set shadows {}
+    foreach edge $edges {
+        lassign $edge from to
+        if {[string index $from 0] ne [string index $to 0]} {
+            foreach shadow [via_shadow $grid $from $to] {
+                if {$shadow ni $tree && $shadow ni $shadows} {
+                    lappend shadows $shadow
+                }
+            }
+        }
+    }
+    return [dict create nodes $tree edges $edges pin $pin shadows $shadows]
+}
+
+# Add every poly node of a gate column that the tree reaches, since the gate joins them
+proc route::join_gates {tree terminals} {
+    foreach terminal $terminals {
+        if {[string index [lindex $terminal 0] 0] ne "p"} {
+            continue
+        }
+        foreach candidate $terminal {
+            if {$candidate in $tree} {
+                foreach other $terminal {
+                    if {$other ni $tree} {
+                        lappend tree $other
+                    }
+                }
+                break
+            }
+        }
+    }
+    return $tree
 }
 
 proc route::claim {state net nodes} {
@@ -374,6 +462,7 @@ proc route::span {terminals} {
 # Negotiated routing of all nets; returns routes or the congested nodes
 proc route::run {layout ports} {
     variable passes
+    variable stall
     variable cost
     set grid [build $layout]
     set terminals [terminals $layout]
@@ -383,9 +472,12 @@ proc route::run {layout ports} {
             error "port $port reaches no terminal"
         }
     }
+    # supplies first, since each of their stubs has one place; then the shortest nets
     set nets {}
     dict for {net list} $terminals {
-        if {[llength $list] > 1 || $net in $ports} {
+        if {$net in {VDD VSS}} {
+            lappend nets [list -1 $net]
+        } elseif {[llength $list] > 1 || $net in $ports} {
             lappend nets [list [span $list] $net]
         }
     }
@@ -396,17 +488,19 @@ proc route::run {layout ports} {
 
     set state [dict create owners {} history {} penalty [dict get $cost shared]]
     set routes [dict create]
+    set fewest ""
+    set since 0
     for {set pass 1} {$pass <= $passes} {incr pass} {
         foreach net $order {
             if {[dict exists $routes $net]} {
-                set state [release $state $net [dict get $routes $net nodes]]
+                set state [release $state $net [concat [dict get $routes $net nodes] [dict get $routes $net shadows]]]
             }
             set result [route_net $grid $state $net [dict get $terminals $net] [expr {$net in $signalPorts}]]
             if {$result eq ""} {
                 return [dict create ok 0 passes $pass congested {} failed $net]
             }
             dict set routes $net $result
-            set state [claim $state $net [dict get $result nodes]]
+            set state [claim $state $net [concat [dict get $result nodes] [dict get $result shadows]]]
         }
         set congested {}
         dict for {node owners} [dict get $state owners] {
@@ -417,12 +511,37 @@ proc route::run {layout ports} {
         if {![llength $congested]} {
             return [dict create ok 1 passes $pass routes $routes grid $grid]
         }
+
+        # give up on a placement whose congestion has stopped falling
+        if {$fewest eq "" || [llength $congested] < $fewest} {
+            set fewest [llength $congested]
+            set since 0
+        } elseif {[incr since] >= $stall} {
+            return [dict create ok 0 passes $pass congested $congested failed "" routes $routes]
+        }
         dict with state {
             foreach node $congested {
                 dict incr history $node [dict get $cost history]
             }
-            set penalty [expr {$penalty * 2}]
+            set penalty [expr {int(ceil($penalty * [dict get $cost growth]))}]
         }
+
+        # route the nets that met congestion first in the next pass
+        set first {}
+        foreach node $congested {
+            foreach owner [dict get $state owners $node] {
+                if {$owner ni $first} {
+                    lappend first $owner
+                }
+            }
+        }
+        set rest {}
+        foreach net $order {
+            if {$net ni $first} {
+                lappend rest $net
+            }
+        }
+        set order [concat [lsort $first] $rest]
     }
     return [dict create ok 0 passes $passes congested $congested failed "" routes $routes]
 }

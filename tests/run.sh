@@ -17,6 +17,9 @@ tests=(
     "worst"        "bash tests/ocstrip/test_worst.sh"
     "input_gates"  "tclsh tests/cells/test_input_gates.tcl"
     "mux_driver"   "bash tests/cells/test_mux_driver.sh"
+    "routing"      "tclsh tests/ocstrip/test_routing.tcl"
+    "fa56"         "bash tests/ocstrip/test_fa56.sh"
+    "ladder"       "python3 tests/ladder/test_ladder.py"
 )
 
 # listed misses fail without failing the run; tests/misses holds "name  reason" rows

@@ -620,13 +620,10 @@ test route.nand2_pins {the NAND2 routes and A, B and Y get 2 by 2 pin blocks} -b
 
 # Count the columns that one improvement run scores under an effort
 proc improve_effort {columns uses effort} {
-    set saved $order::effort
-    set order::effort $effort
     set ::scored 0
     trace add execution order::score enter count_score
-    set result [order::improve $columns $uses]
+    set result [order::improve $columns $uses $effort]
     trace remove execution order::score enter count_score
-    set order::effort $saved
     return [list $::scored $result]
 }
 

@@ -1,0 +1,315 @@
+# Routing model tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+foreach file {tech/rules.tcl tech/template.tcl ocstrip/netlist.tcl ocstrip/fold.tcl
+    ocstrip/order.tcl ocstrip/place.tcl ocstrip/route.tcl ocstrip/draw.tcl ocstrip/ocstrip.tcl} {
+    source [file join $root $file]
+}
+place::derive
+
+set work [exec mktemp -d]
+configure -tmpdir $work -verbose {start pass body error} {*}$argv
+
+proc read_text {text cell} {
+    return [netlist::read [makeFile $text $cell.spice] $cell]
+}
+
+# Fold, order and place a netlist in one finger placement
+proc build {text cell {mode near}} {
+    set netlist [read_text $text $cell]
+    set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
+    set ordered [order::run $fingers [dict get $netlist ports]]
+    set layout [place::layout [dict get $ordered columns] [dict get $ordered uses] {} $mode]
+    return [dict create netlist $netlist ordered $ordered layout $layout]
+}
+
+# Tracks on which the gate at a site takes a contact
+proc gate_tracks {layout site} {
+    set tracks {}
+    foreach node [dict get $layout poly terminals $site] {
+        lappend tracks [lindex [split $node ,] 2]
+    }
+    return [lsort -integer $tracks]
+}
+
+# Tracks of a net's gate contacts in a routed result
+proc contact_tracks {result net} {
+    set tracks {}
+    foreach edge [dict get $result routes $net edges] {
+        lassign $edge from to
+        if {[string index $from 0] ne [string index $to 0]} {
+            lappend tracks [lindex [split $from ,] 2]
+        }
+    }
+    return [lsort -integer -unique $tracks]
+}
+
+set narrow {* inverter of narrow devices
+.subckt narrow A Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends
+}
+
+set stacks {* two series stacks, so that A and B share uncontacted diffusion in both rows
+.subckt stacks A B Y VDD VSS
+MP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+}
+
+set nand2 {* nand2
+.subckt nand2 A B Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+}
+
+# Gate contacts at many heights
+
+# Near placement of 0.42 um fingers: N at 1.02 to 1.44 um, P at 2.29 to 2.71 um. A pad reaches
+# 0.15 um from its track and keeps 0.07 um from diffusion, so it fits on tracks 0 (0.52), 4 (1.88)
+# and 8 (3.24) only, the outer two on poly carried past the fingers' end caps.
+test poly.narrow_near_tracks {0.42 um fingers placed near take gate contacts on tracks 0, 4 and 8} -body {
+    set layout [dict get [build $narrow narrow near] layout]
+    gate_tracks $layout [lindex [dict get $layout positions] 0]
+} -result {0 4 8}
+
+# Far placement: N at 0.59 to 1.01 um and P at 2.75 to 3.17 um, so the gap holds tracks 3, 4 and 5,
+# and no outer track is clear.
+test poly.narrow_far_tracks {0.42 um fingers placed far take gate contacts on tracks 3, 4 and 5} -body {
+    set layout [dict get [build $narrow narrow far] layout]
+    gate_tracks $layout [lindex [dict get $layout positions] 0]
+} -result {3 4 5}
+
+# Close A through a gate contact off the middle track: Metal1 on track 4 of the gate column
+# belongs to another net, so A must use track 0 or 8.
+test route.off_middle_gate_contact {with track 4 of the gate column taken, A closes through track 0 or 8} -body {
+    set built [build $narrow narrow near]
+    set layout [dict get $built layout]
+    set site [lindex [dict get $layout positions] 0]
+    rename route::build route::build_plain
+    proc route::build {layout} [string map [list SITE $site] {
+        set grid [route::build_plain $layout]
+        dict set grid fixed "m,SITE,4" other
+        return $grid
+    }]
+    set result [route::run $layout [dict get $built netlist ports]]
+    rename route::build {}
+    rename route::build_plain route::build
+    list [dict get $result ok] [contact_tracks $result A]
+} -match regexp -result {^1 (0|8|0 8)$}
+
+# A pad on one track keeps other nets' poly off the tracks beside it in the same column
+test route.pad_shadows {each poly node shadows the poly nodes above and below it in its column} -body {
+    set layout [dict get [build $narrow narrow far] layout]
+    set grid [route::build $layout]
+    set site [lindex [dict get $layout positions] 0]
+    list [dict get $grid shadows "p,$site,4"] [dict get $grid shadows "p,$site,3"]
+} -result [list [list "p,1,5" "p,1,3"] [list "p,1,4"]]
+
+# Two input pins in neighbouring columns
+
+test route.neighbour_pins {A and B gates one site apart both get 2 by 2 pins that share no node} -body {
+    set built [build $stacks stacks]
+    set layout [dict get $built layout]
+    set result [route::run $layout [dict get $built netlist ports]]
+    set sites {}
+    foreach poly [dict get $layout polys] {
+        dict set sites [dict get $poly net] [dict get $poly site]
+    }
+    set apart [expr {abs([dict get $sites A] - [dict get $sites B])}]
+    set blocks {}
+    foreach net {A B} {
+        lappend blocks [route::block_nodes [dict get $result routes $net pin]]
+    }
+    set shared 0
+    foreach node [lindex $blocks 0] {
+        if {$node in [lindex $blocks 1]} {
+            incr shared
+        }
+    }
+    list $apart [dict get $result ok] [llength [lindex $blocks 0]] [llength [lindex $blocks 1]] $shared
+} -result {1 1 4 4 0}
+
+# Shipped cells: no net's drawn node lies in the shadow of another net's pad
+proc shadow_clashes {cell} {
+    set path [file join $::root cells $cell $cell.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set built [build $text $cell]
+    set ordered [dict get $built ordered]
+    lassign [ocs::place_and_route [dict get $ordered candidates] [dict get $ordered uses] \
+        [dict get $built netlist ports]] chosen layout result splits
+    set clashes 0
+    dict for {net route} [dict get $result routes] {
+        dict for {other otherRoute} [dict get $result routes] {
+            if {$other eq $net} {
+                continue
+            }
+            foreach node [dict get $route nodes] {
+                if {$node in [dict get $otherRoute shadows]} {
+                    incr clashes
+                }
+            }
+        }
+    }
+    return [list [dict get $result ok] $clashes]
+}
+
+test route.xnx2_shadows {ocs_xnx2_1 routes with no node in another net's pad shadow} -body {
+    shadow_clashes ocs_xnx2_1
+} -result {1 0}
+
+test route.mux2t_shadows {ocs_mux2t_1 routes with no node in another net's pad shadow} -body {
+    shadow_clashes ocs_mux2t_1
+} -result {1 0}
+
+# Crossings against free tracks (review R14)
+
+# Eleven columns, every boundary a break, with gates A to E on both sides of a middle column whose
+# output Y joins N to P at its left contact (site 15). Free tracks: 9 less 5 at the join, less 2
+# at a site of two contacts, less 1 at a gate. All five inputs cross boundaries 14|15 and 15|16,
+# where the join leaves 4 tracks, so the overflow is 1 + 1 = 2. With the output column first, the
+# join sits at site 0 and nothing crosses it.
+proc own_column {gate index} {
+    set p [dict create id p$index device p$index type p d pl$index g $gate s pr$index w 1.12 \
+        left pl$index right pr$index]
+    set n [dict create id n$index device n$index type n d nl$index g $gate s nr$index w 0.74 \
+        left nl$index right nr$index]
+    return [dict create gate $gate p $p n $n]
+}
+
+proc join_column {} {
+    set p [dict create id pj device pj type p d Y g J s pr w 1.12 left Y right pjr]
+    set n [dict create id nj device nj type n d Y g J s nr w 0.74 left Y right njr]
+    return [dict create gate J p $p n $n]
+}
+
+proc crossing_order {joinFirst} {
+    set columns {}
+    set index 0
+    foreach gate {A B C D E} {
+        lappend columns [own_column $gate [incr index]]
+    }
+    set tail {}
+    foreach gate {A B C D E} {
+        lappend tail [own_column $gate [incr index]]
+    }
+    if {$joinFirst} {
+        return [concat [list [join_column]] $columns $tail]
+    }
+    return [concat $columns [list [join_column]] $tail]
+}
+
+proc crossing_uses {columns} {
+    set uses [dict create]
+    foreach column $columns {
+        foreach type {p n} {
+            foreach terminal {d g s} {
+                dict incr uses [dict get $column $type $terminal]
+            }
+        }
+    }
+    return $uses
+}
+
+test order.overflow_hand_count {five inputs across a joined output overflow its 4 free tracks by 2} -body {
+    set columns [crossing_order 0]
+    set uses [crossing_uses $columns]
+    set positions [place::positions $columns $uses]
+    list $positions [order::overflow $columns $positions $uses]
+} -result {{1 4 7 10 13 16 19 22 25 28 31} 2}
+
+test order.join_at_edge {with the output column first the same columns overflow nowhere} -body {
+    set columns [crossing_order 1]
+    set uses [crossing_uses $columns]
+    order::overflow $columns [place::positions $columns $uses] $uses
+} -result 0
+
+test order.overflow_ranks_before_width {an order that overflows ranks below one of equal breaks one site wider} -body {
+    list [order::better {1 0 32 10} {1 2 31 10}] [order::better {1 2 31 10} {1 0 32 10}]
+} -result {1 0}
+
+# An order that fails is replaced by the next order before any split
+test place_route.next_order_before_split {the first order fails, so the second is routed with no split} -body {
+    set built [build $nand2 nand2]
+    set ordered [dict get $built ordered]
+    set first [lindex [dict get $ordered candidates] 0]
+    set candidates [list [dict replace $first label first] [dict replace $first label second]]
+    set ::calls 0
+    rename route::run route::run_plain
+    proc route::run {layout ports} {
+        if {[incr ::calls] == 1} {
+            return [dict create ok 0 passes 1 congested {m,1,4} failed "" routes {}]
+        }
+        return [route::run_plain $layout $ports]
+    }
+    set outcome [ocs::place_and_route $candidates [dict get $ordered uses] [dict get $built netlist ports]]
+    rename route::run {}
+    rename route::run_plain route::run
+    lassign $outcome chosen layout result splits
+    list [dict get $chosen label] $splits $::calls [dict get $result ok]
+} -result {second 0 2 1}
+
+# A split adds a site that neither row's diffusion crosses. The NAND2 columns share contacted VDD
+# two sites apart, and a split turns that into two end contacts and a free site, four apart.
+test place.split_site_is_clear {a split between the two NAND2 columns leaves a site with no diffusion} -body {
+    set built [build $nand2 nand2]
+    set ordered [dict get $built ordered]
+    set columns [dict get $ordered columns]
+    set plain [place::layout $columns [dict get $ordered uses]]
+    set split [place::layout $columns [dict get $ordered uses] {1}]
+    set site [expr {[lindex [dict get $split positions] 1] - 2}]
+    set centre [expr {0.48 * ($site + 0.5)}]
+    set covered 0
+    foreach diffusion [dict get $split diffusions] {
+        if {[dict get $diffusion x0] < $centre && [dict get $diffusion x1] > $centre} {
+            incr covered
+        }
+    }
+    set poly {}
+    foreach k {0 1 2 3 4 5 6 7 8} {
+        if {[dict exists $split poly nodes "p,$site,$k"]} {
+            lappend poly $k
+        }
+    }
+    list [expr {[dict get $split width] - [dict get $plain width]}] $covered $poly
+} -result {2 0 {0 1 2 3 4 5 6 7 8}}
+
+# Bad input of the new stages
+
+test place.far_finger_too_narrow {a 0.25 um finger holds no contact in the far placement} -body {
+    place::finger_span n 0.25 far
+} -returnCodes error -result {finger width 0.25 um holds no contact}
+
+test route.gate_without_room {a gate whose column has no contactable poly node is refused by name} -body {
+    set layout [dict get [build $narrow narrow near] layout]
+    dict set layout poly terminals {}
+    route::terminals $layout
+} -returnCodes error -result {the gate of net A at site 1 has no room for a contact}
+
+test split.none_left {no boundary is split twice, so a placement with every boundary split adds none} -body {
+    set built [build $nand2 nand2]
+    set layout [dict get $built layout]
+    ocs::split_at $layout [dict create congested {m,1,4 m,2,4} failed ""] {1} 16
+} -result {}
+
+test split.limit {the split limit stops the count at the limit} -body {
+    set layout [dict create positions {1 4 7 10}]
+    list [ocs::split_at $layout [dict create congested {m,2,4 m,5,4 m,8,4} failed ""] {} 2] \
+        [ocs::split_at $layout [dict create congested {m,2,4 m,5,4 m,8,4} failed ""] {} 3]
+} -result {{1 2} {1 2 3}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $work
+exit [expr {$failed > 0}]

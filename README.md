@@ -43,9 +43,9 @@ You write the schematic in xschem with sg13_lv_nmos and sg13_lv_pmos, and cells/
 | layout | ocstrip/run.sh (Magic with ocstrip/*.tcl) | build/mag, build/gds, build/lef, build/report/NAME.order |
 | Verilog | views/verilog.tcl | build/verilog/NAME.v |
 
-The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. An order is scored by its breaks in diffusion, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
+The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
 
-Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. Gate contacts sit on the track midway between the diffusion bands, and poly may run along that track between gates. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion for a fixed number of passes over the best orders. When none routes, it adds one site near the congestion and tries again, up to six times, and otherwise stops with an error.
+Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. A gate takes its contact on any track where a poly pad keeps clear of diffusion, poly runs between neighbouring nodes where it fits, and a diffusion node is contacted only on the tracks its net's route takes. Each finger is placed near the gap between the bands or as far from it as one contact track allows, and every kept order is routed in both placements. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion over the best orders. When none routes, the closest is split: sites free of diffusion are added at the boundaries nearest the congestion, where poly can carry a net under the Metal1 of others. doc/routing.rst describes the model in full.
 
 Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the kit's sg13g2_tech_default.json, or from the row template in tech/template.tcl, whose numbers tests/tech/test_template.py compares with sg13g2_inv_1 in the kit's GDS and LEF. The template derives the edges of the two diffusion bands from the rule table, each as the tightest of the rules that bound it:
 
@@ -62,8 +62,8 @@ Every search is bounded by a count, so that no netlist can keep Magic busy witho
 
 | Search | Bound |
 |---|---|
-| ordering | 48 Euler tries from seed 4242, each improved for at most 24 sweeps and 60,000 column scores |
-| routing | 12 negotiation passes over at most 8 orders, up to 6 added columns, and 1,000,000 grid visits for the whole cell |
+| ordering | 48 Euler tries from seed 4242, each improved for at most 24 sweeps and 60,000 column scores, and 300,000 column scores for the whole cell |
+| routing | 30 negotiation passes a placement (10 without progress end it), 8 orders in two finger placements, then up to 16 splits in 6 rounds on each of the two closest, and 2,000,000 grid visits for the whole cell |
 
 A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
 
