@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), and a second round of review, of the plan's routing and width sections, added R12 to R15. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
 
 Summary
 -------
@@ -90,6 +90,51 @@ Summary
      - breaks the routing goal
      - closed, pins kept
      - route.neighbour_pins in tests/ocstrip/test_routing.tcl, and route.inverter_pins and route.nand2_pins in tests/ocstrip/test_units.tcl
+   * - R16
+     - A gate pad next to its own net's poly turning sideways leaves a Gat.b notch
+     - blocks sign-off
+     - fixed
+     - draw.pad_fill and draw.pad_fill_none in tests/ocstrip/test_routing.tcl, ``signoff run signoff/cases.toml --only drc,lvs`` on ocs_case_fa28, and ``make ladder``
+   * - R17
+     - A gate column's node past the gate can carry poly across diffusion
+     - blocks sign-off
+     - fixed
+     - poly.stub_past_diffusion in tests/ocstrip/test_routing.tcl
+   * - R18
+     - Two pads two tracks apart are counted as congestion
+     - weakens a result
+     - fixed
+     - route.shared_shadow_is_free in tests/ocstrip/test_routing.tcl
+   * - R19
+     - Cells of 24 to 48 transistors still do not route
+     - breaks a requirement
+     - open
+     - reports/ladder.csv, the ladder rows of signoff/pending, and the fa56 miss in tests/misses
+   * - R20
+     - An overflow of 0 does not predict that an order routes
+     - weakens a result
+     - open
+     - doc/routing.rst states the count as a necessary condition (roadmap:ocstrip:overflow_model)
+   * - R21
+     - The routing error claimed both placements of every order when half the visits cut them short
+     - weakens a result
+     - fixed
+     - place_route.failure_message in tests/ocstrip/test_routing.tcl
+   * - R22
+     - doc/routing.rst no longer matched the code
+     - cosmetic
+     - fixed
+     - the page was rewritten against ocstrip/ocstrip.tcl, order.tcl and route.tcl of this change
+   * - R23
+     - The shipped ocs_mux2t_1.mag was out of date
+     - cosmetic
+     - fixed
+     - ``signoff`` rebuilt in ``make test``
+   * - R24
+     - A source or drain net that meets nothing else fails in the draw stage
+     - minor
+     - fixed
+     - the dangling_drain case in tests/ocstrip/test_bad_input.sh
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -180,6 +225,35 @@ R14 Crossings against each boundary's capacity
 
 R15 Pin size
    Closed with the 2 by 2 block kept. No smaller pin was tried, because pins are not what limits big cells: the 28-transistor adder with equal widths, routed with no pins at all, still left 3 to 5 shared nodes in each of its eight orders (a tclsh run of route::run with an empty port list, during the big-cell routing work). A smaller pin would also have to pass the ORFS probe again. route.neighbour_pins checks two input pins whose gates are one site apart, and both are 2 by 2 blocks with no shared node.
+
+Review of the big-cell routing model
+------------------------------------
+
+One reviewer who had no part in the change read doc/routing.rst and ocstrip/place.tcl, route.tcl, order.tcl, ocstrip.tcl and draw.tcl, drew kit cells, 20 random netlists of 10 to 24 transistors and the case cells, and judged them with ``signoff run --only drc,lvs``. The code changed while the review ran, so some cells were drawn before the fixes below. Abutment, lef, pex, antenna and the rebuilt check were not part of the review.
+
+R16 Gate pad beside its own net's sideways poly
+   ocs_case_fa28, drawn by the code before the fix, failed Gat.b at (14.947, 1.752) and (18.652, 2.007), and sg13g2_dlhr_1 of the first ladder run failed it at (4.252, 1.752). In each, a pad sat one track from where its own net's poly turned sideways, which leaves a notch of 0.125 um. The router allows it, because a net's own nodes are outside its shadow. ocstrip/draw.tcl now fills the space between the pad and that poly at pad width. Both cells are clean when drawn again.
+
+R17 Poly past a gate across diffusion
+   For the netlist in poly.stub_past_diffusion (MP1 X A VDD, MP2 Y B X, MN1 Y A VSS at 0.42 um, near placement), node p,2,0 of gate B's column was clear for a pad, but its poly back to the gate crossed MN1's diffusion and contact. A forced route through it drew poly from 0.52 um to 1.73 um over that diffusion. Such nodes are now not made at all. No candidate layout of about 50 kit and random cells held one before the fix.
+
+R18 Shared shadows
+   With a split column, net X's pad on track 2 and net Y's pad on track 4 both cast a shadow on track 3, and the router counted that node as shared, although the pads are 0.38 um apart. Shadows are now kept apart from drawn nodes, and only another net's drawn node in a shadow is a clash. The route.shared_shadow_is_free test reaches a pad beside another net's shadow at the plain contact cost of 6, and beside another net's drawn node at 6 plus the penalty of 4.
+
+R19 Cells that still do not route
+   The review's runs left sg13g2_mux4_1 (26 transistors), dllr_1 (24), dfrbpq_1 (32), sdfrbpq_1 (42) and ocs_case_fa56 (56) unrouted. The ladder in reports/ladder.csv gives the current list, and each one stands in signoff/pending with its cause. Two parts that are not built yet bear on these cells: diffusion shared between fingers of unequal width, whose absence gives the flip-flops many breaks (roadmap:ocstrip:mixed_widths), and split-gate columns (roadmap:ocstrip:split_gate).
+
+R20 Overflow as a predictor
+   Every kept order of ocs_case_fa28 scored an overflow of 1. Ranked by overflow first, eight orders with an overflow of 0 were found, and all 16 of their unsplit routings failed with 6 to 23 shared nodes. The count leaves out the pins, and it takes a join as five tracks, while a far 0.74 um N finger holds a contact only on track 1, so its join spans six. doc/routing.rst now calls the count a necessary condition. A count that predicts routing is open (roadmap:ocstrip:overflow_model).
+
+R21 Placements tried
+   The first phase stops at half of the grid visits, so sg13g2_mux4_1 had 8 near and 4 far orders routed, while the message said both placements of all eight. The message now gives the number of placements tried and, when a net finds no path, names it.
+
+R22 and R23
+   doc/routing.rst gave four rounds, one closest placement, 60,000 column scores a run and a 10% growth without rounding, and the shipped ocs_mux2t_1.mag was older than the code. Both were brought up to date.
+
+R24 Source or drain on its own
+   MN2 Z A VSS, with Z used nowhere else, passed the netlist stage and then stopped in the draw stage with "diffusion contact of net Z is not routed". The netlist stage now refuses it by name.
 
 Findings of this project's own runs
 -----------------------------------

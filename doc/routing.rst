@@ -24,7 +24,7 @@ Metal1 nodes sit at every site centre (0.48 um pitch) on nine tracks from 0.52 u
    * - Pin
      - a Metal1 block of two sites by two tracks, as before (review R15)
 
-A gate's poly joins all of its column's poly nodes, so once the router reaches one of them it may leave from any other. A pad also keeps other nets' poly off the tracks just above and below it in the same column, because those would sit 0.04 um from it (Gat_b is 0.18 um). The router claims these shadow nodes with the pad.
+A gate's poly joins all of its column's poly nodes, so once the router reaches one of them it may leave from any other. A node of a gate's column outside the drawn gate is made only where the poly back to the gate also keeps Gat_d from diffusion. A pad also keeps other nets' poly off the tracks just above and below it in the same column, because those would sit 0.04 um from it (Gat_b is 0.18 um). The router claims these shadow nodes with the pad. Another net's poly there is a clash, while two pads whose shadows meet on the track between them are 0.38 um apart and do not clash. Where a pad and its own net's poly on the next track turn different ways, ocstrip/draw.tcl fills the space between them at pad width, because it would otherwise leave a 0.125 um notch.
 
 Finger placement
 ----------------
@@ -58,12 +58,14 @@ Orders are compared on breaks, then crossing overflow, then width in sites, then
 
 Neighbouring columns of one gate net are joined by poly and take no track. An order that overflows is therefore replaced by another before any site is added, because an added site beside a joined output gives no track (review R14).
 
+The count is a necessary condition, not a sufficient one. It leaves out the pins, and it takes a join as the near placement's five tracks, while a far finger of 0.74 um joins across six. In the review of this model, every kept order of the 28-transistor adder (tests/cases/cells/ocs_case_fa28) had an overflow of 1, and none of them routed unsplit.
+
 Routing and splits
 ------------------
 
-The router negotiates congestion over all nets: each pass routes every net as a tree of shortest paths, a node shared by two nets costs 4 more in the first pass and 10% more in each later one, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or after 10 passes without a new fewest count of shared nodes.
+The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or after 10 passes without a new fewest count of shared nodes.
 
-All eight kept orders are routed in both placements first. When none routes, the one with the fewest shared nodes is split: for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Splits are added in up to four rounds and at most 16 in all. A cell that still does not route stops with an error that gives the order, the splits and the count of shared nodes.
+The kept orders are routed unsplit, all eight in the near placement and then in the far one, until half of the grid visits are spent. When none routes, the two placements with the fewest shared nodes are split in turn: for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Splits are added in up to six rounds and at most 16 in all, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
 
 Bounds
 ------
@@ -75,9 +77,7 @@ The work of one cell is bounded by counts, so the same input always gives the sa
 
    * - Bound
      - Value
-   * - Ordering, one improvement run
-     - 60,000 column scores
-   * - Ordering, all 49 runs of a cell
-     - 300,000 column scores
+   * - Ordering, all 49 improvement runs of a cell
+     - 300,000 column scores, shared equally, and at most 60,000 a run
    * - Routing
      - 2,000,000 grid visits, half of them kept for the splits

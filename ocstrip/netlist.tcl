@@ -341,6 +341,7 @@ proc netlist::check {ports devices} {
             error "[dict get $device name]: gate net $gate floats"
         }
     }
+
     foreach port $ports {
         if {![dict exists $seen $port]} {
             error "port $port has no device"
@@ -349,6 +350,22 @@ proc netlist::check {ports devices} {
     foreach supply {VDD VSS} {
         if {$supply ni $ports} {
             error "port $supply is missing"
+        }
+    }
+
+    # a source or drain on a net that nothing else meets has no route to draw
+    set uses [dict create]
+    foreach device $devices {
+        foreach terminal {d g s} {
+            dict incr uses [dict get $device $terminal]
+        }
+    }
+    foreach device $devices {
+        foreach terminal {d s} name {drain source} {
+            set net [dict get $device $terminal]
+            if {[dict get $uses $net] == 1 && $net ni $ports} {
+                error "[dict get $device name]: $name net $net meets no other terminal or port"
+            }
         }
     }
 }

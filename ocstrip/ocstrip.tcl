@@ -83,12 +83,20 @@ proc ocs::place_and_route {candidates uses ports} {
             }
         }
     }
-    set detail [dict get $result failed]
-    if {$detail eq ""} {
+    if {[dict get $result failed] ne ""} {
+        set detail "net [dict get $result failed] found no path"
+    } else {
         set count [llength [dict get $result congested]]
         set detail "$count [expr {$count == 1 ? "node" : "nodes"}] shared"
     }
-    error "routing failed for [llength $candidates] orders in both finger placements, and last for order $index with [llength $gaps] splits after [dict get $result passes] passes ($detail)"
+    error "routing failed in [count [llength $tried] placement] unsplit of [count [llength $candidates] order], and last for order $index, $mode fingers, with [count [llength $gaps] split] after [count [dict get $result passes] pass] ($detail)"
+}
+
+proc ocs::count {number word} {
+    if {$number == 1} {
+        return "1 $word"
+    }
+    return "$number [expr {$word eq "pass" ? "passes" : "${word}s"}]"
 }
 
 proc ocs::route_one {layout ports where} {

@@ -359,16 +359,18 @@ proc place::poly_grid {layout} {
             if {[poly_clear $box $boxes]} {
                 set owner ""
                 if {[dict exists $gates $c]} {
+                    # a gate's node outside the gate needs clear poly back to the gate
                     set gate [dict get $gates $c]
                     set owner [dict get $gate net]
                     set y0 [dict get $gate y0]
                     set y1 [dict get $gate y1]
                     set stub [expr {$y < $y0 ? [list $y $y0] : ($y > $y1 ? [list $y1 $y] : {})}]
-                    if {![llength $stub]} {
-                        dict lappend terminals $c "p,$c,$k"
-                    } elseif {[poly_clear [list [expr {$x - $half}] [lindex $stub 0] [expr {$x + $half}] [lindex $stub 1]] $boxes]} {
-                        dict lappend terminals $c "p,$c,$k"
+                    if {[llength $stub] && ![poly_clear [list [expr {$x - $half}] [lindex $stub 0] \
+                        [expr {$x + $half}] [lindex $stub 1]] $boxes]} {
+                        incr k
+                        continue
                     }
+                    dict lappend terminals $c "p,$c,$k"
                 }
                 dict set nodes "p,$c,$k" $owner
             }

@@ -99,6 +99,14 @@ proc route::enter_cost {grid state net node} {
             }
         }
     }
+    set shades [dict get $state shades]
+    if {[dict exists $shades $node]} {
+        foreach owner [dict get $shades $node] {
+            if {$owner ne $net} {
+                incr extra [dict get $state penalty]
+            }
+        }
+    }
     set window [dict get $grid window]
     if {[dict exists $window $node] && [dict get $window $node] ne $net} {
         incr extra [dict get $cost window]
@@ -123,6 +131,7 @@ proc route::search {grid state net tree sources goal} {
     set fixed [dict get $grid fixed]
     set window [dict get $grid window]
     set owners [dict get $state owners]
+    set shades [dict get $state shades]
     set history [dict get $state history]
     set penalty [dict get $state penalty]
     set windowCost [dict get $cost window]
@@ -183,7 +192,10 @@ proc route::search {grid state net tree sources goal} {
                 if {[string index $next 0] ne $layer} {
                     lappend entered {*}[dict get $shadows [expr {$layer eq "p" ? $node : $next}]]
                 }
+                # a node drawn here clashes with other nets' nodes and shadows there, and a
+                # shadow cast here only with other nets' drawn nodes
                 set extra 0
+                set drawn 1
                 foreach member $entered {
                     if {[dict exists $fixed $member] && [dict get $fixed $member] ne $net} {
                         set extra -1
@@ -196,12 +208,20 @@ proc route::search {grid state net tree sources goal} {
                             }
                         }
                     }
+                    if {$drawn && [dict exists $shades $member]} {
+                        foreach owner [dict get $shades $member] {
+                            if {$owner ne $net} {
+                                incr extra $penalty
+                            }
+                        }
+                    }
                     if {[dict exists $window $member] && [dict get $window $member] ne $net} {
                         incr extra $windowCost
                     }
                     if {[dict exists $history $member]} {
                         incr extra [dict get $history $member]
                     }
+                    set drawn 0
                 }
                 if {$extra < 0} {
                     continue
@@ -224,7 +244,7 @@ proc route::search {grid state net tree sources goal} {
         set node [dict get $from $node]
         lappend path $node
     }
-    return [list [lreverse $path] $bestInfo]
+    return [list [lreverse $path] $bestInfo $bestTotal]
 }
 
 
@@ -423,28 +443,28 @@ proc route::join_gates {tree terminals} {
     return $tree
 }
 
-proc route::claim {state net nodes} {
-    dict with state {
-        foreach node $nodes {
-            dict lappend owners $node $net
-        }
+proc route::claim {state net nodes {key owners}} {
+    set table [dict get $state $key]
+    foreach node $nodes {
+        dict lappend table $node $net
     }
+    dict set state $key $table
     return $state
 }
 
-proc route::release {state net nodes} {
-    dict with state {
-        foreach node $nodes {
-            if {[dict exists $owners $node]} {
-                set kept [lsearch -all -inline -not -exact [dict get $owners $node] $net]
-                if {[llength $kept]} {
-                    dict set owners $node $kept
-                } else {
-                    dict unset owners $node
-                }
+proc route::release {state net nodes {key owners}} {
+    set table [dict get $state $key]
+    foreach node $nodes {
+        if {[dict exists $table $node]} {
+            set kept [lsearch -all -inline -not -exact [dict get $table $node] $net]
+            if {[llength $kept]} {
+                dict set table $node $kept
+            } else {
+                dict unset table $node
             }
         }
     }
+    dict set state $key $table
     return $state
 }
 
@@ -486,25 +506,36 @@ proc route::run {layout ports} {
         lappend order [lindex $item 1]
     }
 
-    set state [dict create owners {} history {} penalty [dict get $cost shared]]
+    set state [dict create owners {} shades {} history {} penalty [dict get $cost shared]]
     set routes [dict create]
     set fewest ""
     set since 0
     for {set pass 1} {$pass <= $passes} {incr pass} {
         foreach net $order {
             if {[dict exists $routes $net]} {
-                set state [release $state $net [concat [dict get $routes $net nodes] [dict get $routes $net shadows]]]
+                set state [release $state $net [dict get $routes $net nodes]]
+                set state [release $state $net [dict get $routes $net shadows] shades]
             }
             set result [route_net $grid $state $net [dict get $terminals $net] [expr {$net in $signalPorts}]]
             if {$result eq ""} {
                 return [dict create ok 0 passes $pass congested {} failed $net]
             }
             dict set routes $net $result
-            set state [claim $state $net [concat [dict get $result nodes] [dict get $result shadows]]]
+            set state [claim $state $net [dict get $result nodes]]
+            set state [claim $state $net [dict get $result shadows] shades]
         }
         set congested {}
+        set shades [dict get $state shades]
         dict for {node owners} [dict get $state owners] {
-            if {[llength $owners] > 1} {
+            set clash [expr {[llength $owners] > 1}]
+            if {!$clash && [dict exists $shades $node]} {
+                foreach owner [dict get $shades $node] {
+                    if {$owner ni $owners} {
+                        set clash 1
+                    }
+                }
+            }
+            if {$clash} {
                 lappend congested $node
             }
         }

@@ -54,6 +54,7 @@ fold_detail() {
 
 check_fault unknown_model netlist "line 4: unknown model nch in MN1"
 check_fault floating_gate netlist "MN1: gate net G floats"
+check_fault dangling_drain netlist "MN2: drain net Z meets no other terminal or port"
 check_fault port_without_device netlist "port Z has no device"
 check_fault garbled_file netlist "subcircuit garbled_file has no .ends"
 check_fault width_below_minimum netlist "MN1: width 0.1 um is below the kit's minimum"

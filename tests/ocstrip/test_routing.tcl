@@ -115,6 +115,80 @@ test route.pad_shadows {each poly node shadows the poly nodes above and below it
     list [dict get $grid shadows "p,$site,4"] [dict get $grid shadows "p,$site,3"]
 } -result [list [list "p,1,5" "p,1,3"] [list "p,1,4"]]
 
+# Review: a gate column's node past the gate is made only where its poly back to the gate is
+# clear. Here B's column has no N finger and stands at the contact site of A's N finger, so
+# poly from track 0 up to B's gate would cross that diffusion and its contact.
+set stub {* lone P finger beside a narrow N finger
+.subckt stub A B Y VDD VSS
+MP1 X A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 Y B X VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends
+}
+
+test poly.stub_past_diffusion {no node of a gate column lies where its poly back to the gate crosses diffusion} -body {
+    set layout [dict get [build $stub stub near] layout]
+    set boxes {}
+    foreach diffusion [dict get $layout diffusions] {
+        lappend boxes [list [dict get $diffusion x0] [dict get $diffusion y0] [dict get $diffusion x1] [dict get $diffusion y1]]
+    }
+    set crossing {}
+    foreach poly [dict get $layout polys] {
+        set site [dict get $poly site]
+        set x [dict get $poly x]
+        foreach k {0 1 2 3 4 5 6 7 8} {
+            if {![dict exists $layout poly nodes "p,$site,$k"]} {
+                continue
+            }
+            set y [lindex [place::get tracks] $k]
+            set low [expr {min($y, [dict get $poly y0])}]
+            set high [expr {max($y, [dict get $poly y1])}]
+            foreach part [list [list $low [dict get $poly y0]] [list [dict get $poly y1] $high]] {
+                lassign $part a b
+                if {$b > $a && ![place::poly_clear [list [expr {$x - 0.065}] $a [expr {$x + 0.065}] $b] $boxes]} {
+                    lappend crossing "p,$site,$k"
+                }
+            }
+        }
+    }
+    set sites {}
+    foreach poly [dict get $layout polys] {
+        dict set sites [dict get $poly net] [dict get $poly site]
+    }
+    list $crossing [dict exists $layout poly nodes "p,[dict get $sites B],0"]
+} -result {{} 0}
+
+# Review: a pad one track from where its own net's poly turns sideways leaves a 0.125 um notch
+# (Gat.b), so the space between them is filled at pad width.
+test draw.pad_fill {a pad at track 3 below the net's own sideways wire on track 4 is joined by a fill} -body {
+    set route [dict create nodes {m,3,3 p,3,3 p,3,4 p,4,4} edges {{m,3,3 p,3,3} {p,3,3 p,3,4} {p,3,4 p,4,4}} \
+        pin {} shadows {}]
+    draw::pad_fills $route A
+} -result {{poly 1.530 1.540 1.830 1.880 A}}
+
+test draw.pad_fill_none {a pad with no poly of its own on the next track gets no fill} -body {
+    set route [dict create nodes {m,3,3 p,3,3 p,4,3} edges {{m,3,3 p,3,3} {p,3,3 p,4,3}} pin {} shadows {}]
+    draw::pad_fills $route A
+} -result {}
+
+# Review: two pads two tracks apart in one column share a shadow node but are 0.38 um apart, so
+# the shared shadow costs nothing, while another net's drawn node there costs the penalty. The
+# split site of the NAND2 has no contact, so the via alone costs 6 and the penalty is 4.
+proc via_cost {owners shades} {
+    set built [build $::nand2 nand2]
+    set ordered [dict get $built ordered]
+    set layout [place::layout [dict get $ordered columns] [dict get $ordered uses] {1}]
+    set grid [route::build $layout]
+    set site 3
+    set state [dict create owners $owners shades $shades history {} penalty 4]
+    set found [route::search $grid $state Y {} [list "m,$site,4"] [list targets [dict create "p,$site,4" 1]]]
+    return [list [lindex $found 0] [lindex $found 2]]
+}
+
+test route.shared_shadow_is_free {a pad beside another net's shadow only is reached at the plain contact cost} -body {
+    list [via_cost {} {p,3,3 X}] [via_cost {p,3,3 X} {}]
+} -result {{{m,3,4 p,3,4} 6} {{m,3,4 p,3,4} 10}}
+
 # Two input pins in neighbouring columns
 
 test route.neighbour_pins {A and B gates one site apart both get 2 by 2 pins that share no node} -body {
@@ -259,6 +333,25 @@ test place_route.next_order_before_split {the first order fails, so the second i
     lassign $outcome chosen layout result splits
     list [dict get $chosen label] $splits $::calls [dict get $result ok]
 } -result {second 0 2 1}
+
+# Review: the message of a cell that does not route gives the placements actually tried
+test place_route.failure_message {two orders in two placements that never route give a message with the count} -body {
+    set built [build $nand2 nand2]
+    set ordered [dict get $built ordered]
+    set first [lindex [dict get $ordered candidates] 0]
+    rename route::run route::run_plain
+    proc route::run {layout ports} {
+        return [dict create ok 0 passes 3 congested {m,1,4} failed "" routes {}]
+    }
+    catch {ocs::place_and_route [list $first $first] [dict get $ordered uses] [dict get $built netlist ports]} message
+    proc route::run {layout ports} {
+        return [dict create ok 0 passes 1 congested {} failed B routes {}]
+    }
+    catch {ocs::place_and_route [list $first] [dict get $ordered uses] [dict get $built netlist ports]} other
+    rename route::run {}
+    rename route::run_plain route::run
+    list $message $other
+} -result {{routing failed in 4 placements unsplit of 2 orders, and last for order 2, near fingers, with 1 split after 3 passes (1 node shared)} {routing failed in 2 placements unsplit of 1 order, and last for order 1, far fingers, with 1 split after 1 pass (net B found no path)}}
 
 # A split adds a site that neither row's diffusion crosses. The NAND2 columns share contacted VDD
 # two sites apart, and a split turns that into two end contacts and a free site, four apart.

@@ -62,7 +62,7 @@ Every search is bounded by a count, so that no netlist can keep Magic busy witho
 
 | Search | Bound |
 |---|---|
-| ordering | 48 Euler tries from seed 4242, each improved for at most 24 sweeps and 60,000 column scores, and 300,000 column scores for the whole cell |
+| ordering | 48 Euler tries from seed 4242 and the netlist's own order, each improved for at most 24 sweeps, sharing 300,000 column scores equally with at most 60,000 a run |
 | routing | 30 negotiation passes a placement (10 without progress end it), 8 orders in two finger placements, then up to 16 splits in 6 rounds on each of the two closest, and 2,000,000 grid visits for the whole cell |
 
 A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
@@ -70,6 +70,25 @@ A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_f
 ### Refused netlists
 
 A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: STAGE: message`, and nothing of that cell is left in build/. The netlist stage refuses an unknown model, a floating gate, a port with no device, a width below the kit's minimum, a number with a suffix other than SPICE's scale factors (t, g, meg, k, mil, m, u, n, p, f, each with an optional unit letter m), a device or a port named twice, a subcircuit defined twice, and a garbled or binary file. The fold stage refuses a cell past the finger limit and gives the count. Magic's log is kept in build/log/ocstrip.CELL.log only when the cell is built. Set OCS_DEBUG to have a failed run print the whole log.
+
+## Ladder benchmark
+
+    make ladder                    # every cell of the kit's CDL, drawn and judged under build/ladder
+    make ladder LADDER_WORKERS=4   # the same with four workers instead of one a core
+
+`make ladder` measures ocstrip against the kit's hand layouts. It reads every subcircuit of the kit's sg13g2_stdcell CDL from `$PDK_ROOT` at run time, draws each with ocstrip under build/ladder, judges the drawn cells with `signoff run build/ladder/ladder.toml --only drc,lvs`, and writes reports/ladder.csv. The netlists are written only under build/ladder, and the layouts never leave build/. Every cell is drawn from a copy of ocstrip/ and tech/ taken when the run starts, so an edit made during the run does not mix two versions. The cells are dealt round-robin in CDL order to a fixed number of workers. The ladder is a benchmark and is not part of `make test`.
+
+| Result | Meaning |
+|---|---|
+| clean | drawn, and passes drc and lvs |
+| drc, lvs, drc and lvs | drawn, and fails that check |
+| not routed: MESSAGE | the route stage stopped, with ocstrip's message |
+| refused: REASON | an earlier stage refused the netlist, for example a length other than 0.13 um or a cell with no devices |
+| failed: STAGE: MESSAGE | ocstrip stopped in a later stage or crashed, and the run exits with status 1 |
+
+The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
+
+LADDER_SUMMARY
 
 ## Sign-off
 
