@@ -221,7 +221,7 @@ R13 Gate contacts of a split column
    Open. Split-gate columns are not drawn yet, so no column holds two gate contacts. The fix, N and P widths that add to at most 1.90 um in a split column with contacts above and below the gap centre, belongs to the cell width work.
 
 R14 Crossings against each boundary's capacity
-   Fixed. The ordering score now counts, at each boundary between sites, the nets that must cross it in Metal1 beyond the tracks that the sites beside it leave free (doc/routing.rst gives the count), and ranks that overflow right after breaks and ahead of width. The router takes all eight kept orders in both finger placements before it adds any site. The test case has five inputs crossing a joined output, which leaves 4 of 9 tracks, so the overflow is 2 by hand and by order::overflow, and 0 with the output column moved to the edge. A second test makes the first order fail and checks that the second is routed with no split.
+   Fixed. The ordering score now counts, at each boundary between sites, the nets that must cross it in Metal1 beyond the tracks that the sites beside it leave free (doc/routing.rst gives the count), and ranks that overflow right after breaks and ahead of width. The router routes the kept orders unsplit in both finger placements, until half of its grid visits are spent, before it adds any site. The test case has five inputs crossing a joined output, which leaves 4 of 9 tracks, so the overflow is 2 by hand and by order::overflow, and 0 with the output column moved to the edge. A second test makes the first order fail and checks that the second is routed with no split.
 
 R15 Pin size
    Closed with the 2 by 2 block kept. No smaller pin was tried, because pins are not what limits big cells: the 28-transistor adder with equal widths, routed with no pins at all, still left 3 to 5 shared nodes in each of its eight orders (a tclsh run of route::run with an empty port list, during the big-cell routing work). A smaller pin would also have to pass the ORFS probe again. route.neighbour_pins checks two input pins whose gates are one site apart, and both are 2 by 2 blocks with no shared node.

@@ -71,11 +71,6 @@ proc route::build {layout} {
         shadows $shadows]
 }
 
-# Neighbours of a node with the cost of the step
-proc route::neighbours {grid node} {
-    return [dict get $grid adjacent $node]
-}
-
 # Poly nodes that a contact's pad at this node keeps from other nets, because a pad on the next
 # track of the same column breaks Gat_b
 proc route::via_shadow {grid from to} {

@@ -33,6 +33,17 @@ check_views() {
     done
 }
 
+# Draw one cell into a build folder, keeping its status and output
+draw_case() {
+    local cell=$1 netlist=$2 start=$SECONDS
+    build=$3
+    echo "$test_name: drawing $cell into $build"
+    "$root/ocstrip/run.sh" "$cell" "$netlist" "$build" > "$work/stdout" 2> "$work/stderr"
+    status=$?
+    echo "$test_name: run.sh ended with status $status after $((SECONDS - start)) s"
+    sed 's/^/    /' "$work/stdout" "$work/stderr"
+}
+
 # Print the counts and give the status
 finish() {
     echo "$test_name: $passed passed, $failures failed"

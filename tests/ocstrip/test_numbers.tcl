@@ -1,22 +1,6 @@
 # ocstrip number and limit tests
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach file {tech/rules.tcl tech/template.tcl ocstrip/netlist.tcl ocstrip/fold.tcl
-    ocstrip/order.tcl ocstrip/place.tcl} {
-    source [file join $root $file]
-}
-place::derive
-
-set work [exec mktemp -d]
-configure -tmpdir $work -verbose {start pass body error} {*}$argv
-
-# Read one cell from netlist text
-proc read_text {text cell} {
-    return [netlist::read [makeFile $text $cell.spice] $cell]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Give ok when a value is within one part in 1e9 of the expected value
 proc near {value expected} {
@@ -395,7 +379,4 @@ test expand.loop {a subcircuit that holds itself stops at the nesting limit} -bo
     read_text [cell_text loop {{X1 A Y VDD VSS loop}}] loop
 } -returnCodes error -result {subcircuit nesting deeper than 16 at loop}
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-file delete -force $work
-exit [expr {$failed > 0}]
+finish_tests

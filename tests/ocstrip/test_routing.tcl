@@ -1,21 +1,6 @@
 # Routing model tests
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach file {tech/rules.tcl tech/template.tcl ocstrip/netlist.tcl ocstrip/fold.tcl
-    ocstrip/order.tcl ocstrip/place.tcl ocstrip/route.tcl ocstrip/draw.tcl ocstrip/ocstrip.tcl} {
-    source [file join $root $file]
-}
-place::derive
-
-set work [exec mktemp -d]
-configure -tmpdir $work -verbose {start pass body error} {*}$argv
-
-proc read_text {text cell} {
-    return [netlist::read [makeFile $text $cell.spice] $cell]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Fold, order and place a netlist in one finger placement
 proc build {text cell {mode near}} {
@@ -63,14 +48,6 @@ MN2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .ends
 }
 
-set nand2 {* nand2
-.subckt nand2 A B Y VDD VSS
-MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MN1 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
-MN2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-.ends
-}
 
 # Gate contacts at many heights
 
@@ -402,7 +379,4 @@ test split.limit {the split limit stops the count at the limit} -body {
         [ocs::split_at $layout [dict create congested {m,2,4 m,5,4 m,8,4} failed ""] {} 3]
 } -result {{1 2} {1 2 3}}
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-file delete -force $work
-exit [expr {$failed > 0}]
+finish_tests

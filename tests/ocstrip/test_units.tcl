@@ -1,22 +1,6 @@
 # ocstrip unit tests
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach file {tech/rules.tcl tech/template.tcl ocstrip/netlist.tcl ocstrip/fold.tcl
-    ocstrip/order.tcl ocstrip/place.tcl ocstrip/route.tcl ocstrip/draw.tcl} {
-    source [file join $root $file]
-}
-place::derive
-
-set work [exec mktemp -d]
-configure -tmpdir $work -verbose {start pass body error} {*}$argv
-
-# Read one cell from netlist text
-proc read_text {text cell} {
-    return [netlist::read [makeFile $text $cell.spice] $cell]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Describe each device by name, type, terminals and size
 proc device_lines {netlist} {
@@ -63,14 +47,6 @@ MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ends
 }
 
-set nand2 {* nand2
-.subckt nand2 A B Y VDD VSS
-MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MN1 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
-MN2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-.ends
-}
 
 set chain {* three inverters in a row
 .subckt chain A Y VDD VSS
@@ -666,7 +642,4 @@ test bound.visits_just_past {the inverter routes within its own visit count and 
     list [route_budget $layout $ports $need] [route_budget $layout $ports [expr {$need - 1}]]
 } -match glob -result [list {ok 1 visits *} {routing stopped at the limit of * grid visits}]
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-file delete -force $work
-exit [expr {$failed > 0}]
+finish_tests

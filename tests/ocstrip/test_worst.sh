@@ -38,13 +38,7 @@ else
 fi
 
 # Draw it: a layout or a routing error are both an end, anything else is a fault
-build=$work/build
-echo "test_worst: drawing $cell into $build"
-start=$SECONDS
-"$root/ocstrip/run.sh" "$cell" "$cases/$cell.spice" "$build" > "$work/stdout" 2> "$work/stderr"
-status=$?
-echo "test_worst: run.sh ended with status $status after $((SECONDS - start)) s"
-sed 's/^/    /' "$work/stdout" "$work/stderr"
+draw_case $cell "$cases/$cell.spice" "$work/build"
 if [[ $status -eq 0 ]]; then
     check_views $cell "$build"
 elif [[ $status -eq 1 ]] && grep -q "^ocstrip: $cell: route: routing " "$work/stderr"; then

@@ -63,7 +63,7 @@ Every search is bounded by a count, so that no netlist can keep Magic busy witho
 | Search | Bound |
 |---|---|
 | ordering | 48 Euler tries from seed 4242 and the netlist's own order, each improved for at most 24 sweeps, sharing 300,000 column scores equally with at most 60,000 a run |
-| routing | 30 negotiation passes a placement (10 without progress end it), 8 orders in two finger placements, then up to 16 splits in 6 rounds on each of the two closest, and 2,000,000 grid visits for the whole cell |
+| routing | 30 negotiation passes a placement (10 without progress end it), 8 orders in two finger placements until half of the visits are spent, then up to 16 splits in 6 rounds on each of the two closest, and 2,000,000 grid visits for the whole cell |
 
 A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
 
@@ -88,7 +88,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-LADDER_SUMMARY
+The run of 2026-12-20 on this project's 8-core machine (`make ladder`, 8 workers, ocstrip sources 006361bfbb84) took 4 min 15 s and ended with this summary:
+
+    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.60 over clean cells, wall time 255 s
+
+Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The widest ratios were slgcp_1 (2.53), dlhrq_1 (2.33) and ebufn_2 (2.30).
 
 ## Sign-off
 
