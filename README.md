@@ -88,9 +88,9 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-20 on this project's 8-core machine (`make ladder`, 8 workers, ocstrip sources 006361bfbb84) took 4 min 15 s and ended with this summary:
+The run of 2026-12-20 on this project's 8-core machine (`make ladder`, 8 workers, ocstrip sources fc8d457035a7) took 3 min 29 s and ended with this summary:
 
-    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.60 over clean cells, wall time 255 s
+    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.60 over clean cells, wall time 208 s
 
 Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The widest ratios were slgcp_1 (2.53), dlhrq_1 (2.33) and ebufn_2 (2.30).
 
