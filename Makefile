@@ -5,7 +5,7 @@ BUILD := build
 SHELL := /bin/bash
 
 # test cells of the diffusion bands and of big-cell routing, drawn under build/cases and never shipped
-CASES := ocs_case_n108 ocs_case_n200 ocs_case_full ocs_case_fa28
+CASES := ocs_case_n108 ocs_case_n200 ocs_case_full ocs_case_fa28 ocs_case_inv2w ocs_case_notch ocs_case_tg190 ocs_case_tg194
 
 OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/template.tcl
 

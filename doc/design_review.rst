@@ -78,8 +78,8 @@ Summary
    * - R13
      - A split column has no room for two gate contacts with full-band fingers
      - blocks sign-off
-     - open
-     - the cell width work on split-gate columns, with ocs_mux2t_1's transmission-gate pair as a unit case (roadmap:ocstrip:split_gate)
+     - fixed
+     - split.geometry_r13, split.limit_just_past, split.mux2t_gate_pair and split.drawn_halves_keep_apart in tests/ocstrip/test_widths.tcl, and ``signoff run signoff/cases.toml --only drc,lvs`` on ocs_case_tg190 and ocs_case_tg194
    * - R14
      - Widening cannot relieve a crossing overflow at a joined node
      - breaks a requirement
@@ -218,7 +218,7 @@ R12 N band bottom
    Folding therefore limits N fingers to 0.96 um and P fingers to 1.20 um. tests/tech/test_template.py checks each edge against every rule that bounds it, moves each edge one grid step outward and expects a report, and fails the derivation when the rule table has no pSD_j. The test cells ocs_case_n108 (N 1.08 um), ocs_case_n200 (N 2.00 um, P 2.40 um) and ocs_case_full (a full-height P finger of 1.20 um and N finger of 0.96 um) are drawn by ``make cases`` and pass ``signoff run signoff/cases.toml --only drc,lvs`` in ``make test``.
 
 R13 Gate contacts of a split column
-   Open. Split-gate columns are not drawn yet, so no column holds two gate contacts. The fix, N and P widths that add to at most 1.90 um in a split column with contacts above and below the gap centre, belongs to the cell width work.
+   Fixed. A split column holds a P and an N finger of different gate nets only when their widths add to at most 1.90 um, the bound that place::derive takes from the band edges, Gat_d, Cnt_e, Gat_b and the pad size. Its fingers are set back from the gap and its two gate contacts sit one above the other between them, each on or carried to its own Metal1 track (doc/routing.rst). split.geometry_r13 places every pair of widths on a 0.02 um grid that adds to at most 1.90 um (1,473 pairs) and checks the bands, one contact track in each finger, Gat_b between the contacts, Gat_d and Cnt_e from each finger to its contact, and M1_b between the two contacts' Metal1; split.limit_just_past makes a split column at 1.16 + 0.74 um and none at 1.165 + 0.74 um. ocs_case_tg190 (a transmission gate at 1.90 um, drawn in one split column) and ocs_case_tg194 (1.94 um, drawn as two lone columns) pass drc and lvs in ``make test``, and ocs_mux2t_1 draws its transmission-gate pair in two split columns and passes every check of signoff/ocstrip.toml.
 
 R14 Crossings against each boundary's capacity
    Fixed. The ordering score now counts, at each boundary between sites, the nets that must cross it in Metal1 beyond the tracks that the sites beside it leave free (doc/routing.rst gives the count), and ranks that overflow right after breaks and ahead of width. The router routes the kept orders unsplit in both finger placements, until half of its grid visits are spent, before it adds any site. The test case has five inputs crossing a joined output, which leaves 4 of 9 tracks, so the overflow is 2 by hand and by order::overflow, and 0 with the output column moved to the edge. A second test makes the first order fail and checks that the second is routed with no split.
@@ -241,7 +241,7 @@ R18 Shared shadows
    With a split column, net X's pad on track 2 and net Y's pad on track 4 both cast a shadow on track 3, and the router counted that node as shared, although the pads are 0.38 um apart. Shadows are now kept apart from drawn nodes, and only another net's drawn node in a shadow is a clash. The route.shared_shadow_is_free test reaches a pad beside another net's shadow at the plain contact cost of 6, and beside another net's drawn node at 6 plus the penalty of 4.
 
 R19 Cells that still do not route
-   The review's runs left sg13g2_mux4_1 (26 transistors), dllr_1 (24), dfrbpq_1 (32), sdfrbpq_1 (42) and ocs_case_fa56 (56) unrouted. The ladder in reports/ladder.csv gives the current list, and each one stands in signoff/pending with its cause. Two parts that are not built yet bear on these cells: diffusion shared between fingers of unequal width, whose absence gives the flip-flops many breaks (roadmap:ocstrip:mixed_widths), and split-gate columns (roadmap:ocstrip:split_gate).
+   The review's runs left sg13g2_mux4_1 (26 transistors), dllr_1 (24), dfrbpq_1 (32), sdfrbpq_1 (42) and ocs_case_fa56 (56) unrouted. The ladder in reports/ladder.csv gives the current list, and each one stands in signoff/pending with its cause. Diffusion shared between fingers of unequal width and split-gate columns, both built in the cell width work, lowered the flip-flops' break counts but did not make them route.
 
 R20 Overflow as a predictor
    Every kept order of ocs_case_fa28 scored an overflow of 1. Ranked by overflow first, eight orders with an overflow of 0 were found, and all 16 of their unsplit routings failed with 6 to 23 shared nodes. The count leaves out the pins, and it takes a join as five tracks, while a far 0.74 um N finger holds a contact only on track 1, so its join spans six. doc/routing.rst now calls the count a necessary condition. A count that predicts routing is open (roadmap:ocstrip:overflow_model).

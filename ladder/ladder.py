@@ -27,8 +27,9 @@ LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 SITE_WIDTH = 0.48
 SOURCES = ("ocstrip", "tech")
 REFUSING_STAGES = ("netlist", "fold", "order")
-COLUMNS = ["cell", "transistors", "result", "breaks", "width_sites", "kit_sites", "ratio", "passes", "seconds"]
-ORDER_KEYS = ["transistors", "breaks", "width_sites", "routing_passes"]
+COLUMNS = ["cell", "transistors", "result", "breaks", "plan_breaks", "split_columns", "width_sites", "kit_sites",
+           "ratio", "passes", "seconds"]
+ORDER_KEYS = ["transistors", "breaks", "split_columns", "width_sites", "routing_passes"]
 CHECKS = ("drc", "lvs")
 
 SIGNOFF_TEMPLATE = """\
@@ -189,11 +190,14 @@ def read_lef_widths(text, cells, site_width=SITE_WIDTH):
 
 def read_order(text, cell):
     values = {}
-    for line in text.splitlines():
+    lines = text.splitlines()
+    listing = None
+    for number, line in enumerate(lines):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
         if words[0] == "order":
+            listing = lines[number + 1:]
             break
         if len(words) >= 2:
             values[words[0]] = words[1]
@@ -206,7 +210,45 @@ def read_order(text, cell):
         if not re.fullmatch(r"[0-9]+", values[key]):
             raise LadderError("report", f"{cell}: .order has {key} {values[key]}, not a count")
         result[key] = int(values[key])
+    if listing is None:
+        raise LadderError("report", f"{cell}: .order has no order listing")
+    result["plan_breaks"] = plan_breaks(listing, cell)
     return result
+
+
+def plan_breaks(listing, cell):
+    """The plan's break count of an order listing: in each row, neighbouring fingers share a
+    diffusion when they are in adjacent columns and their facing terminals are the same net."""
+    rows = {"p": [], "n": []}
+    columns = 0
+    for line in listing:
+        if not line.strip():
+            continue
+        words = line.split()
+        # site N gate NET, or site N gates PNET NNET for a split column, then TYPE DEVICE LEFT|RIGHT
+        if len(words) >= 4 and words[0] == "site" and words[2] == "gate":
+            fingers = words[4:]
+        elif len(words) >= 5 and words[0] == "site" and words[2] == "gates":
+            fingers = words[5:]
+        else:
+            raise LadderError("report", f"{cell}: .order line '{line.strip()}' is not a column")
+        if not re.fullmatch(r"[0-9]+", words[1]) or not fingers or len(fingers) % 3:
+            raise LadderError("report", f"{cell}: .order line '{line.strip()}' is not a column")
+        for index in range(0, len(fingers), 3):
+            kind, device, nets = fingers[index:index + 3]
+            ends = nets.split("|")
+            if kind not in rows or len(ends) != 2 or not all(ends):
+                raise LadderError("report", f"{cell}: .order line '{line.strip()}' is not a column")
+            rows[kind].append((columns, ends[0], ends[1]))
+        columns += 1
+    if not columns:
+        raise LadderError("report", f"{cell}: .order lists no column")
+    breaks = 0
+    for row in rows.values():
+        for (column, _, right), (next_column, left, _) in zip(row, row[1:]):
+            if next_column != column + 1 or right != left:
+                breaks += 1
+    return breaks
 
 
 def failure(cell, stderr):
@@ -286,13 +328,18 @@ def median(values):
 def summary(rows, seconds, sources):
     total = len(rows)
     accepted = sum(1 for row in rows if not row["result"].startswith("refused"))
-    drawn = sum(1 for row in rows if row["width_sites"] != "")
+    drawn = [row for row in rows if row["width_sites"] != ""]
     clean = [row for row in rows if row["result"] == "clean"]
     middle = median([ratio(row["width_sites"], row["kit_sites"]) for row in clean])
     middle_text = "none" if middle is None else f"{middle:.2f}"
-    return (f"drawn {drawn} of {total} ({drawn} of {accepted} accepted), "
+    differ = [row["cell"] for row in drawn if row["breaks"] != row["plan_breaks"]]
+    if differ:
+        breaks_text = f"break count differs from the plan's on {len(differ)}: {' '.join(differ)}"
+    else:
+        breaks_text = f"break count the plan's on all {len(drawn)} drawn"
+    return (f"drawn {len(drawn)} of {total} ({len(drawn)} of {accepted} accepted), "
             f"clean {len(clean)} of {total} ({len(clean)} of {accepted} accepted), "
-            f"median width ratio {middle_text} over clean cells, wall time {seconds:.0f} s, "
+            f"median width ratio {middle_text} over clean cells, {breaks_text}, wall time {seconds:.0f} s, "
             f"ocstrip sources {sources}")
 
 
@@ -562,6 +609,8 @@ def ladder(workers):
             "transistors": subcircuit.transistors,
             "result": classify(run, checks.get(subcircuit.name)),
             "breaks": order.get("breaks", ""),
+            "plan_breaks": order.get("plan_breaks", ""),
+            "split_columns": order.get("split_columns", ""),
             "width_sites": order.get("width_sites", ""),
             "kit_sites": kit_sites[subcircuit.name],
             "passes": order.get("routing_passes", ""),

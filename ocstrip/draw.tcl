@@ -1,6 +1,9 @@
 # Shapes and painting
 
-namespace eval draw {}
+namespace eval draw {
+    # heights of the gate contacts of split columns, which sit off the tracks
+    variable pads {}
+}
 
 proc draw::grid_round {value} {
     set step $rules::value(grid)
@@ -12,9 +15,13 @@ proc draw::rect {layer x0 y0 x1 y1 {net ""}} {
 }
 
 proc draw::node_xy {node} {
+    variable pads
     set site [place::get site]
     set parts [split $node ,]
     set x [expr {$site * ([lindex $parts 1] + 0.5)}]
+    if {[dict exists $pads $node]} {
+        return [list $x [dict get $pads $node]]
+    }
     set y [lindex [place::get tracks] [lindex $parts 2]]
     return [list $x $y]
 }
@@ -46,6 +53,8 @@ proc draw::frame {width} {
 
 # Every shape of a placed and routed cell
 proc draw::shapes {layout result} {
+    variable pads
+    set pads [dict get $layout poly pads]
     set site [place::get site]
     set width [dict get $layout width]
     set shapes [frame $width]
@@ -93,10 +102,29 @@ proc draw::shapes {layout result} {
             set layerTo [string index $to 0]
             if {$layerFrom ne $layerTo} {
                 # gate contact, with the gate's poly carried to it where it lies outside the gate
+                # and Metal1 carried from the track where a split column's contact lies off it
+                set node [expr {$layerFrom eq "p" ? $from : $to}]
+                lassign [node_xy $node] x0 y0
+                set track [lindex [place::get tracks] [lindex [split $node ,] 2]]
                 lappend shapes [rect poly [expr {$x0 - $pad}] [expr {$y0 - $pad}] [expr {$x0 + $pad}] [expr {$y0 + $pad}] $net]
                 lappend shapes [rect m1 [expr {$x0 - $metalPad}] [expr {$y0 - $half}] [expr {$x0 + $metalPad}] [expr {$y0 + $half}] $net]
                 lappend shapes [rect pc [expr {$x0 - $cut}] [expr {$y0 - $cut}] [expr {$x0 + $cut}] [expr {$y0 + $cut}] $net]
-                lappend shapes {*}[gate_stub $layout [expr {$layerFrom eq "p" ? $from : $to}] $net]
+                if {abs($track - $y0) > 1e-9} {
+                    lappend shapes [rect m1 [expr {$x0 - $half}] [expr {min($track, $y0) - $half}] \
+                        [expr {$x0 + $half}] [expr {max($track, $y0) + $half}] $net]
+                }
+                # the net's own Metal1 on a track that the off-track contact comes close to is
+                # joined to the contact across the whole pad, so that no notch is left
+                lassign [split $node ,] layer c k
+                dict for {near owner} [dict get $layout poly blocked] {
+                    lassign [split $near ,] nearLayer nearC nearK
+                    if {$owner eq $net && $nearC == $c && $near in [dict get $route nodes]} {
+                        set nearY [lindex [place::get tracks] $nearK]
+                        lappend shapes [rect m1 [expr {$x0 - $metalPad}] [expr {min($nearY, $y0) - $half}] \
+                            [expr {$x0 + $metalPad}] [expr {max($nearY, $y0) + $half}] $net]
+                    }
+                }
+                lappend shapes {*}[gate_stub $layout $node $net]
                 continue
             }
             set lowX [expr {min($x0, $x1)}]
@@ -104,8 +132,18 @@ proc draw::shapes {layout result} {
             set lowY [expr {min($y0, $y1)}]
             set highY [expr {max($y0, $y1)}]
             if {$layerFrom eq "p"} {
-                lappend shapes [rect poly [expr {$lowX - $halfGate}] [expr {$lowY - $halfGate}] \
-                    [expr {$highX + $halfGate}] [expr {$highY + $halfGate}] $net]
+                # on the track, with a jog at a split column's contact that lies off it
+                set tracks [place::get tracks]
+                set trackFrom [lindex $tracks [lindex [split $from ,] 2]]
+                set trackTo [lindex $tracks [lindex [split $to ,] 2]]
+                lappend shapes [rect poly [expr {$lowX - $halfGate}] [expr {min($trackFrom, $trackTo) - $halfGate}] \
+                    [expr {$highX + $halfGate}] [expr {max($trackFrom, $trackTo) + $halfGate}] $net]
+                foreach {x y track} [list $x0 $y0 $trackFrom $x1 $y1 $trackTo] {
+                    if {abs($y - $track) > 1e-9} {
+                        lappend shapes [rect poly [expr {$x - $halfGate}] [expr {min($y, $track) - $halfGate}] \
+                            [expr {$x + $halfGate}] [expr {max($y, $track) + $halfGate}] $net]
+                    }
+                }
                 lappend shapes {*}[gate_stub $layout $from $net] {*}[gate_stub $layout $to $net]
             } else {
                 lappend shapes [rect m1 [expr {$lowX - $half}] [expr {$lowY - $half}] [expr {$highX + $half}] [expr {$highY + $half}] $net]
@@ -183,7 +221,7 @@ proc draw::pad_fills {route net} {
 proc draw::gate_stub {layout node net} {
     lassign [split $node ,] layer c k
     foreach poly [dict get $layout polys] {
-        if {[dict get $poly site] != $c} {
+        if {[dict get $poly site] != $c || [dict get $poly net] ne $net} {
             continue
         }
         lassign [node_xy $node] x y

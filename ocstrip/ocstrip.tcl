@@ -47,6 +47,7 @@ proc ocs::place_and_route {candidates uses ports} {
     variable attempts
     route::reset
     set tried {}
+    set unplaced ""
     foreach mode {near far} {
         set index 0
         foreach candidate $candidates {
@@ -56,7 +57,11 @@ proc ocs::place_and_route {candidates uses ports} {
             if {[llength $tried] && $route::visits > $route::budget / 2} {
                 break
             }
-            set layout [place::layout [dict get $candidate columns] $uses {} $mode]
+            # a placement whose geometry breaks a rule is passed over like one that does not route
+            if {[catch {place::layout [dict get $candidate columns] $uses {} $mode} layout]} {
+                set unplaced "order $index, $mode fingers: $layout"
+                continue
+            }
             set result [route_one $layout $ports "order $index of [llength $candidates], $mode fingers"]
             if {[dict get $result ok]} {
                 return [list $candidate $layout $result 0]
@@ -66,8 +71,13 @@ proc ocs::place_and_route {candidates uses ports} {
         }
     }
 
+    if {![llength $tried]} {
+        error "no order could be placed; last, $unplaced"
+    }
+
     # split the closest placements in turn
-    foreach closest [lrange [lsort -integer -index 1 [lsort -integer -index 0 $tried]] 0 [expr {$attempts - 1}]] {
+    set chosen [split_choice $tried $attempts]
+    foreach closest $chosen {
         lassign $closest misses width candidate mode layout result index
         set gaps {}
         for {set round 1} {$round <= $rounds} {incr round} {
@@ -76,7 +86,10 @@ proc ocs::place_and_route {candidates uses ports} {
                 break
             }
             lappend gaps {*}$added
-            set layout [place::layout [dict get $candidate columns] $uses $gaps $mode]
+            if {[catch {place::layout [dict get $candidate columns] $uses $gaps $mode} layout]} {
+                set unplaced "order $index, $mode fingers, [llength $gaps] splits: $layout"
+                break
+            }
             set result [route_one $layout $ports "order $index, $mode fingers, [llength $gaps] splits"]
             if {[dict get $result ok]} {
                 return [list $candidate $layout $result [llength $gaps]]
@@ -90,6 +103,42 @@ proc ocs::place_and_route {candidates uses ports} {
         set detail "$count [expr {$count == 1 ? "node" : "nodes"}] shared"
     }
     error "routing failed in [count [llength $tried] placement] unsplit of [count [llength $candidates] order], and last for order $index, $mode fingers, with [count [llength $gaps] split] after [count [dict get $result passes] pass] ($detail)"
+}
+
+# Placements to split, from those tried unsplit: the one with the fewest shared nodes, then the
+# narrowest, and next the closest of the other kind, with or without split columns, since the
+# two kinds fail in different ways
+# Each tried entry starts with its count of shared nodes, its width and its candidate order.
+proc ocs::split_choice {tried attempts} {
+    # sort by width, then stably by shared nodes, so that the count of shared nodes comes first
+    set sorted [lsort -integer -index 0 [lsort -integer -index 1 $tried]]
+    set chosen [lrange $sorted 0 0]
+    set kind [has_split [lindex $sorted 0 2]]
+    foreach item [lrange $sorted 1 end] {
+        if {[llength $chosen] < $attempts && [has_split [lindex $item 2]] != $kind} {
+            lappend chosen $item
+            break
+        }
+    }
+    foreach item [lrange $sorted 1 end] {
+        if {[llength $chosen] >= $attempts} {
+            break
+        }
+        if {$item ni $chosen} {
+            lappend chosen $item
+        }
+    }
+    return $chosen
+}
+
+# Whether a candidate order holds a split column
+proc ocs::has_split {candidate} {
+    foreach column [dict get $candidate columns] {
+        if {[dict exists $column split]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc ocs::count {number word} {
@@ -191,8 +240,14 @@ proc ocs::run {root cell netlistPath buildDir} {
         cd $here
 
         set order {}
+        set splitColumns 0
         foreach column [dict get $layout columns] x [dict get $layout positions] {
-            set line "site $x gate [dict get $column gate]"
+            if {[dict exists $column split]} {
+                set line "site $x gates [order::gate_nets $column]"
+                incr splitColumns
+            } else {
+                set line "site $x gate [dict get $column gate]"
+            }
             foreach type {p n} {
                 set finger [dict get $column $type]
                 if {$finger ne ""} {
@@ -203,7 +258,7 @@ proc ocs::run {root cell netlistPath buildDir} {
         }
         write::report [file join $temp $cell.order] [dict create cell $cell \
             transistors [llength $devices] fingers [llength $fingers] \
-            columns [llength [dict get $layout columns]] breaks [dict get $chosen breaks] \
+            columns [llength [dict get $layout columns]] split_columns $splitColumns breaks [dict get $chosen breaks] \
             width_sites $width routing_passes [dict get $result passes] splits $splits \
             fingers_placed [dict get $layout mode] \
             grid_visits "$route::visits of $route::budget" order $order]

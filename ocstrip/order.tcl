@@ -1,6 +1,9 @@
 # Pairing and ordering
 
 namespace eval order {
+    # whether an improvement run pairs fingers anew, and may join fingers of different gates
+    # into a split column
+    variable splitting 1
     variable seed 4242
     variable tries 48
     variable sweeps 24
@@ -32,6 +35,41 @@ proc order::pair {fingers} {
         }
     }
     return $columns
+}
+
+# A column of a P and an N finger, either of them empty, or "" where the two cannot share one
+# Fingers of different gate nets make a split column when their widths fit one (R13); its
+# fingers carry the mark, since their neighbours keep a site away.
+proc order::make_column {p n} {
+    variable splitting
+    foreach name {p n} {
+        if {[set $name] ne ""} {
+            set $name [dict remove [set $name] split]
+        }
+    }
+    if {$p eq "" && $n eq ""} {
+        return ""
+    }
+    if {$p eq ""} {
+        return [dict create gate [dict get $n g] p "" n $n]
+    }
+    if {$n eq "" || [dict get $p g] eq [dict get $n g]} {
+        return [dict create gate [dict get $p g] p $p n $n]
+    }
+    if {!$splitting || ![place::split_fits [dict get $p w] [dict get $n w]]} {
+        return ""
+    }
+    dict set p split 1
+    dict set n split 1
+    return [dict create gate "" p $p n $n split 1]
+}
+
+# Gate nets of a column: the P half's, then the N half's, of a split column
+proc order::gate_nets {column} {
+    if {[dict exists $column split]} {
+        return [list [dict get $column p g] [dict get $column n g]]
+    }
+    return [list [dict get $column gate]]
 }
 
 # Count terminals of each net to tell shared nodes that need a contact
@@ -77,8 +115,7 @@ proc order::row_orient {columns type} {
             set bestFrom 0
             foreach from {0 1} {
                 set right [dict get $lastFinger [expr {$from ? "d" : "s"}]]
-                set shared [expr {$itemPosition == $lastPosition + 1 && $right eq $left
-                    && [dict get $finger w] == [dict get $lastFinger w]}]
+                set shared [expr {$itemPosition == $lastPosition + 1 && $right eq $left}]
                 set cost [expr {[lindex $costs $from] + ($shared ? 0 : 1)}]
                 if {$best eq "" || $cost < $best} {
                     set best $cost
@@ -183,8 +220,16 @@ proc order::overflow {columns positions uses} {
     set terminals [dict create]
     set index 0
     foreach column $columns x $positions {
-        dict incr blocked $x
-        dict lappend terminals [dict get $column gate] [list $x $index]
+        if {[dict exists $column split]} {
+            # two contacts and the track between them; no poly joins a split column
+            dict incr blocked $x 3
+            foreach net [gate_nets $column] {
+                dict lappend terminals $net [list $x ""]
+            }
+        } else {
+            dict incr blocked $x
+            dict lappend terminals [dict get $column gate] [list $x $index]
+        }
         incr index
     }
     foreach type {p n} {
@@ -196,7 +241,7 @@ proc order::overflow {columns positions uses} {
                 set left [dict get $finger left]
                 if {$beforeX eq ""} {
                     dict lappend contacts [expr {$x - 1}] [list $type $left]
-                } elseif {$beforeIndex == $index - 1 && $beforeRight eq $left && $beforeWidth == [dict get $finger w]} {
+                } elseif {$beforeIndex == $index - 1 && $beforeRight eq $left} {
                     if {[dict get $uses $left] > 2} {
                         dict lappend contacts [expr {$beforeX + 1}] [list $type $left]
                     }
@@ -207,7 +252,6 @@ proc order::overflow {columns positions uses} {
                 set beforeX $x
                 set beforeIndex $index
                 set beforeRight [dict get $finger right]
-                set beforeWidth [dict get $finger w]
             }
             incr index
         }
@@ -347,11 +391,37 @@ proc order::euler_seed {columns type} {
     return $result
 }
 
-# Improve an order by swaps, moves and reversals
+# Orders with the fingers of two columns paired anew: the N fingers exchanged, which also joins
+# two lone columns into one; and, for neighbours, the first parted into two lone columns
+proc order::repair {columns i j} {
+    set a [lindex $columns $i]
+    set b [lindex $columns $j]
+    set result {}
+    if {[dict get $a n] ne "" || [dict get $b n] ne ""} {
+        set first [make_column [dict get $a p] [dict get $b n]]
+        set second [make_column [dict get $b p] [dict get $a n]]
+        set empty [expr {[dict get $a p] eq "" && [dict get $b n] eq "" ? "first"
+            : ([dict get $b p] eq "" && [dict get $a n] eq "" ? "second" : "")}]
+        if {($first ne "" || $empty eq "first") && ($second ne "" || $empty eq "second")} {
+            set changed $columns
+            lset changed $i $first
+            lset changed $j $second
+            lappend result [lsearch -all -inline -not -exact $changed ""]
+        }
+    }
+    if {$j == $i + 1 && [dict get $a p] ne "" && [dict get $a n] ne ""} {
+        set parted [lreplace $columns $i $i [make_column [dict get $a p] ""] [make_column "" [dict get $a n]]]
+        lappend result $parted
+    }
+    return $result
+}
+
+# Improve an order by swaps, moves, reversals and new pairings
 # The work of one run is bounded by the columns it scores, so that a wide cell stops
 # after a fixed amount of work rather than after count squared times the sweeps.
 proc order::improve {columns uses effort} {
     variable sweeps
+    variable splitting
     set best [score $columns $uses]
     set count [llength $columns]
     set spent $count
@@ -369,14 +439,18 @@ proc order::improve {columns uses effort} {
                 set item [lindex $columns $i]
                 set moved [lreplace $columns $i $i]
                 lappend candidates [linsert $moved $j $item]
+                if {$splitting} {
+                    lappend candidates {*}[repair $columns $i $j]
+                }
                 foreach candidate $candidates {
                     set value [score $candidate $uses]
                     if {[better $value $best]} {
                         set best $value
                         set columns $candidate
+                        set count [llength $columns]
                         set changed 1
                     }
-                    incr spent $count
+                    incr spent [llength $candidate]
                     if {$spent >= $effort} {
                         return [list $best $columns]
                     }
@@ -391,6 +465,9 @@ proc order::improve {columns uses effort} {
 }
 
 # Order columns from a fixed seed and a fixed number of tries; keep the best distinct orders
+# The tries run twice from the same seed: first with no new pairings, as the search was before
+# split columns, and then with them. The best order of the first run is kept second among the
+# candidates at the latest, because split columns take Metal1 tracks that routing may need.
 proc order::run {fingers ports} {
     variable seed
     variable tries
@@ -398,25 +475,41 @@ proc order::run {fingers ports} {
     variable effort
     variable budget
     variable limits
+    variable splitting
     unset -nocomplain limits
-    expr {srand($seed)}
     set columns [pair $fingers]
     set uses [net_uses $fingers $ports]
-    set found {}
     set share [expr {min($effort, $budget / ($tries + 1))}]
-    lappend found [improve $columns $uses $share]
-    for {set try 0} {$try < $tries} {incr try} {
-        set type [expr {$try % 2 ? "n" : "p"}]
-        lappend found [improve [euler_seed $columns $type] $uses $share]
+    set found {}
+    foreach splitting {0 1} {
+        expr {srand($seed)}
+        set runs [list [improve $columns $uses $share]]
+        for {set try 0} {$try < $tries} {incr try} {
+            set type [expr {$try % 2 ? "n" : "p"}]
+            lappend runs [improve [euler_seed $columns $type] $uses $share]
+        }
+        if {!$splitting} {
+            set bestPlain [lindex [lsort -command order::compare $runs] 0]
+        }
+        lappend found {*}$runs
+    }
+    set sorted [lsort -command order::compare $found]
+    if {[lindex $sorted 0] ne $bestPlain} {
+        set sorted [linsert [lsearch -all -inline -not -exact $sorted $bestPlain] 1 $bestPlain]
     }
     set candidates {}
     set seen [dict create]
-    foreach item [lsort -command order::compare $found] {
+    foreach item $sorted {
         lassign $item value candidate
         lassign [orient $candidate] breaks oriented
+        # the same fingers in the same places and senses, whatever else their records hold
         set key {}
         foreach column $oriented {
-            lappend key [dict get $column gate] [dict get $column p] [dict get $column n]
+            lappend key [gate_nets $column]
+            foreach type {p n} {
+                set finger [dict get $column $type]
+                lappend key [expr {$finger eq "" ? "" : [list [dict get $finger id] [dict get $finger left]]}]
+            }
         }
         if {[dict exists $seen $key]} {
             continue

@@ -9,6 +9,11 @@ proc place::snap_up {value} {
     return [expr {ceil($value / $step - 1e-6) * $step}]
 }
 
+proc place::snap_down {value} {
+    set step $rules::value(grid)
+    return [expr {floor($value / $step + 1e-6) * $step}]
+}
+
 proc place::rule {name} {
     return $rules::value($name)
 }
@@ -85,8 +90,23 @@ proc place::derive {} {
         error "contact pads of neighbouring columns break M1_b"
     }
 
+    # a finger wider than its neighbour keeps Act_c past its gate and Gat_d from the other gate
+    set overhang [snap_up [expr {[rule Gat_a] / 2.0 + [rule Act_c]}]]
+    if {$site - [rule Gat_a] / 2.0 - $overhang < [rule Gat_d] - 1e-9} {
+        error "a notch between unequal fingers [format %.3f $overhang] um past the gate breaks Gat_d"
+    }
+    if {$site - [rule Gat_a] / 2.0 - $enclose < [rule Gat_d] - 1e-9} {
+        error "unequal fingers at a contact break Gat_d"
+    }
+
+    # a split column: two gate contacts stacked between fingers set back from the gap (R13)
+    set clear [expr {max($pad + [rule Gat_d], $cut + [rule Cnt_e])}]
+    set stack [expr {2 * $pad + [rule Gat_b]}]
+    set split [dict create clear $clear stack $stack \
+        limit [expr {[dict get $bands p high] - [dict get $bands n low] - 2 * $clear - $stack}]]
+
     set grid [dict create site $site pitch $pitch tracks $tracks gateRow $gateRow gateY $gateY \
-        bands $bands nudge $nudge steps $steps cut $cut pad $pad enclose $enclose \
+        bands $bands nudge $nudge steps $steps cut $cut pad $pad enclose $enclose overhang $overhang split $split \
         metal [rule M1_a] metalPad [expr {$cut + [rule M1_c1]}] \
         poly [rule Gat_a] endcap [rule Gat_c]]
     return $grid
@@ -112,10 +132,14 @@ proc place::steps_between {left leftPosition right rightPosition uses {gaps {}}}
         }
     }
     set net [dict get $left right]
-    if {$rightPosition == $leftPosition + 1 && $net eq [dict get $right left]
-        && [dict get $left w] == [dict get $right w]} {
+    if {$rightPosition == $leftPosition + 1 && $net eq [dict get $right left]} {
         if {[dict get $uses $net] > 2} {
             return [list [get steps contacted] contacted]
+        }
+        # a split column's gate contacts reach past its fingers, so a neighbour's notch keeps a
+        # site away
+        if {[dict exists $left split] || [dict exists $right split]} {
+            return [list [get steps contacted] spaced]
         }
         return [list [get steps shared] shared]
     }
@@ -156,6 +180,130 @@ proc place::positions {columns uses {gaps {}}} {
 
 proc place::width {positions} {
     return [expr {[lindex $positions end] + 2}]
+}
+
+# The tracks at or next below and above a height
+proc place::near_tracks {y} {
+    set tracks [get tracks]
+    set below ""
+    set above ""
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        set track [lindex $tracks $k]
+        if {$track <= $y + 1e-9} {
+            set below $k
+        }
+        if {$track >= $y - 1e-9 && $above eq ""} {
+            set above $k
+        }
+    }
+    return [lsort -unique -integer [concat $below $above]]
+}
+
+# Whether a P and an N finger of different gates fit one split column
+proc place::split_fits {wP wN} {
+    return [expr {![catch {split_geometry $wP $wN}]}]
+}
+
+# Geometry of a split column: the two finger spans, set back from the gap so that two gate
+# contacts fit between them one above the other, and the height and Metal1 track of each contact
+# The ceiling of the N finger takes half of the room the two widths leave; each finger then sits
+# as close to the gap as a contact track inside it allows.
+proc place::split_geometry {wP wN} {
+    set limit [get split limit]
+    set clear [get split clear]
+    set stack [get split stack]
+    set enclose [get enclose]
+    set tracks [get tracks]
+    if {$wP + $wN > $limit + 1e-9} {
+        error "split column fingers of [format %.3f $wP] and [format %.3f $wN] um add to more than [format %.3f $limit] um"
+    }
+    set nLow [get bands n low]
+    set pHigh [get bands p high]
+    set nHigh [get bands n high]
+    set pLow [get bands p low]
+    set highest [snap_down [expr {min($nHigh, $pHigh - $wP - 2 * $clear - $stack)}]]
+    set even [snap_down [expr {min($highest, $nLow + $wN + ($limit - $wP - $wN) / 2.0)}]]
+    set nSpan ""
+    set pSpan ""
+    foreach ceiling [list $even $highest [expr {$nLow + $wN}]] {
+        set floor [expr {max($pLow, $ceiling + 2 * $clear + $stack)}]
+
+        # N finger: the highest span under the ceiling that holds a contact track
+        set nSpan ""
+        foreach k [lsort -integer -decreasing [get bands n tracks]] {
+            set y [lindex $tracks $k]
+            if {$y + $enclose > $ceiling + 1e-9} {
+                continue
+            }
+            set top [expr {min($ceiling, $y - $enclose + $wN)}]
+            if {$top - $wN >= $nLow - 1e-9 && $top - $wN <= $y - $enclose + 1e-9 && $top >= $y + $enclose - 1e-9} {
+                set nSpan [list [snap_down [expr {$top - $wN}]] [snap_down $top]]
+                break
+            }
+        }
+        # P finger: the lowest span above the floor that holds one
+        set pSpan ""
+        foreach k [lsort -integer [get bands p tracks]] {
+            set y [lindex $tracks $k]
+            if {$y - $enclose < $floor - 1e-9} {
+                continue
+            }
+            set bottom [expr {max($floor, $y + $enclose - $wP)}]
+            if {$bottom + $wP <= $pHigh + 1e-9 && $bottom + $wP >= $y + $enclose - 1e-9 && $bottom <= $y - $enclose + 1e-9} {
+                set pSpan [list [snap_up $bottom] [snap_up [expr {$bottom + $wP}]]]
+                break
+            }
+        }
+        if {$nSpan ne "" && $pSpan ne ""} {
+            break
+        }
+    }
+    if {$nSpan eq "" || $pSpan eq ""} {
+        error "split column fingers of [format %.3f $wP] and [format %.3f $wN] um leave no contact track"
+    }
+
+    # contact heights: on a track where the room allows, else as close to the fingers as allowed
+    set nLowest [expr {[lindex $nSpan 1] + $clear}]
+    set pHighest [expr {[lindex $pSpan 0] - $clear}]
+    if {$pHighest - $nLowest < $stack - 1e-9} {
+        error "split column fingers of [format %.3f $wP] and [format %.3f $wN] um leave no room for two gate contacts"
+    }
+    set nY $nLowest
+    foreach y $tracks {
+        if {$y >= $nLowest - 1e-9 && $y <= $pHighest - $stack + 1e-9} {
+            set nY $y
+            break
+        }
+    }
+    set pY $pHighest
+    foreach y [lreverse $tracks] {
+        if {$y <= $pHighest + 1e-9 && $y >= $nY + $stack - 1e-9} {
+            set pY $y
+            break
+        }
+    }
+    # Metal1 tracks: the pair nearest the two contacts whose Metal1, carried from each contact to
+    # its track, keeps M1_b
+    set half [expr {[rule M1_a] / 2.0}]
+    set best ""
+    foreach nTrack [near_tracks $nY] {
+        foreach pTrack [near_tracks $pY] {
+            set nYt [lindex $tracks $nTrack]
+            set pYt [lindex $tracks $pTrack]
+            set gap [expr {min($pY, $pYt) - max($nY, $nYt) - 2 * $half}]
+            set cost [expr {abs($nY - $nYt) + abs($pY - $pYt)}]
+            if {$pTrack > $nTrack && $gap >= [rule M1_b] - 1e-9 && ($best eq "" || $cost < [lindex $best 0] - 1e-9)} {
+                set best [list $cost $nTrack $pTrack]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "split column fingers of [format %.3f $wP] and [format %.3f $wN] um leave no Metal1 tracks for two gate contacts"
+    }
+    set result [dict create p $pSpan n $nSpan \
+        padn [dict create y [format %.3f $nY] track [lindex $best 1]] \
+        padp [dict create y [format %.3f $pY] track [lindex $best 2]]]
+    return $result
 }
 
 # Vertical extent of a finger
@@ -229,6 +377,29 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
     set gates {}
     set diffusions {}
     set contacts {}
+
+    # finger spans: a split column's from its own geometry, the others' from the placement mode
+    set spans [dict create]
+    set splits [dict create]
+    set index 0
+    foreach column $columns {
+        if {[dict exists $column split]} {
+            set geometry [split_geometry [dict get $column p w] [dict get $column n w]]
+            dict set splits $index $geometry
+            foreach type {p n} {
+                dict set spans $index $type [dict get $geometry $type]
+            }
+        } else {
+            foreach type {p n} {
+                set finger [dict get $column $type]
+                if {$finger ne ""} {
+                    dict set spans $index $type [finger_span $type [dict get $finger w] $mode]
+                }
+            }
+        }
+        incr index
+    }
+
     foreach type {p n} {
         set row {}
         set index 0
@@ -242,14 +413,16 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
         set count [llength $row]
         for {set k 0} {$k < $count} {incr k} {
             lassign [lindex $row $k] index x finger
-            set span [finger_span $type [dict get $finger w] $mode]
+            set span [dict get $spans $index $type]
             set centre [expr {$site * ($x + 0.5)}]
 
             # left end of this finger
             set leftKind end
+            set beforeSpan ""
             if {$k > 0} {
                 lassign [lindex $row [expr {$k - 1}]] beforeIndex beforeX beforeFinger
                 set leftKind [lindex [steps_between $beforeFinger $beforeIndex $finger $index $uses $gaps] 1]
+                set beforeSpan [dict get $spans $beforeIndex $type]
             }
             if {$leftKind in {end break}} {
                 set contactX [expr {$site * ($x - 0.5) + $nudge}]
@@ -257,11 +430,26 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
                     x $contactX tracks [contact_tracks $span]]
                 set left [expr {$contactX - [get enclose]}]
             } else {
-                set left [expr {$site * ($beforeX + 0.5)}]
+                set beforeCentre [expr {$site * ($beforeX + 0.5)}]
+                set middleSite [expr {$beforeX + 1}]
+                set middle [expr {$site * ($middleSite + 0.5)}]
                 if {$leftKind eq "contacted"} {
-                    set contactSite [expr {$beforeX + 1}]
-                    lappend contacts [dict create type $type net [dict get $finger left] site $contactSite \
-                        x [expr {$site * ($contactSite + 0.5)}] tracks [contact_tracks $span]]
+                    lappend contacts [dict create type $type net [dict get $finger left] site $middleSite \
+                        x $middle tracks [lsort -integer -unique [concat [contact_tracks $span] \
+                        [contact_tracks $beforeSpan]]]]
+                }
+                if {$span eq $beforeSpan} {
+                    set left $beforeCentre
+                } else {
+                    # unequal fingers: each keeps its own height past its gate, and the heights
+                    # both hold join the two gates
+                    set left [expr {$leftKind eq "shared" ? $centre - [get overhang] : $middle - [get enclose]}]
+                    set low [expr {max([lindex $span 0], [lindex $beforeSpan 0])}]
+                    set high [expr {min([lindex $span 1], [lindex $beforeSpan 1])}]
+                    if {$high - $low < [rule Act_a] - 1e-9} {
+                        error "fingers [dict get $beforeFinger device] and [dict get $finger device] share net [dict get $finger left] but overlap by [format %.3f [expr {$high - $low}]] um"
+                    }
+                    lappend diffusions [dict create type $type x0 $beforeCentre x1 $centre y0 $low y1 $high finger ""]
                 }
             }
 
@@ -276,8 +464,12 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
                 lappend contacts [dict create type $type net [dict get $finger right] site [expr {$x + 1}] \
                     x $contactX tracks [contact_tracks $span]]
                 set right [expr {$contactX + [get enclose]}]
-            } else {
+            } elseif {[dict get $spans $afterIndex $type] eq $span} {
                 set right $centre
+            } elseif {$rightKind eq "shared"} {
+                set right [expr {$centre + [get overhang]}]
+            } else {
+                set right [expr {$site * ($x + 1.5) + [get enclose]}]
             }
             lappend diffusions [dict create type $type x0 $left x1 $right y0 [lindex $span 0] y1 [lindex $span 1] \
                 finger [dict get $finger id]]
@@ -293,6 +485,18 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
     foreach column $columns {
         set x [lindex $positions $index]
         set centre [expr {$site * ($x + 0.5)}]
+        if {[dict exists $splits $index]} {
+            # each half runs from its end cap to its own gate contact
+            set geometry [dict get $splits $index]
+            lappend polys [dict create site $x key "$x,n" x $centre net [dict get $column n g] \
+                y0 [expr {[lindex [dict get $geometry n] 0] - [get endcap]}] y1 [dict get $geometry padn y] \
+                pad [dict get $geometry padn]]
+            lappend polys [dict create site $x key "$x,p" x $centre net [dict get $column p g] \
+                y0 [dict get $geometry padp y] y1 [expr {[lindex [dict get $geometry p] 1] + [get endcap]}] \
+                pad [dict get $geometry padp]]
+            incr index
+            continue
+        }
         set low [expr {$gateY - $pad}]
         set high [expr {$gateY + $pad}]
         if {[dict exists $gates $index n]} {
@@ -301,7 +505,7 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
         if {[dict exists $gates $index p]} {
             set high [expr {[lindex [dict get $gates $index p span] 1] + [get endcap]}]
         }
-        lappend polys [dict create site $x x $centre y0 $low y1 $high net [dict get $column gate]]
+        lappend polys [dict create site $x key $x x $centre y0 $low y1 $high net [dict get $column gate]]
         incr index
     }
     set layout [dict create width $width positions $positions polys $polys diffusions $diffusions \
@@ -344,14 +548,52 @@ proc place::poly_grid {layout} {
             [dict get $diffusion x1] [dict get $diffusion y1]]
     }
     set gates [dict create]
+    set splitSites [dict create]
     foreach poly [dict get $layout polys] {
-        dict set gates [dict get $poly site] $poly
+        if {[dict exists $poly pad]} {
+            dict lappend splitSites [dict get $poly site] $poly
+        } else {
+            dict set gates [dict get $poly site] $poly
+        }
+    }
+
+    # a split column has one node for each half, at its own contact; a Metal1 node that a contact
+    # comes within M1_b of takes only the contact's net, which the drawing joins to the contact,
+    # and none where both contacts reach
+    set nodes [dict create]
+    set terminals [dict create]
+    set pads [dict create]
+    set blocked [dict create]
+    set reach [expr {[rule M1_a] + [rule M1_b]}]
+    dict for {c halves} $splitSites {
+        set x [expr {$site * ($c + 0.5)}]
+        foreach poly $halves {
+            set y [dict get $poly pad y]
+            set k [dict get $poly pad track]
+            set net [dict get $poly net]
+            set box [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
+            if {![poly_clear $box $boxes]} {
+                error "the gate contact of net $net in the split column at site $c is closer than Gat_d to diffusion"
+            }
+            dict set nodes "p,$c,$k" $net
+            dict set pads "p,$c,$k" $y
+            dict set terminals [dict get $poly key] [list "p,$c,$k"]
+            set j 0
+            foreach other $tracks {
+                if {$j != $k && abs($other - $y) < $reach - 1e-9} {
+                    set node "m,$c,$j"
+                    dict set blocked $node [expr {[dict exists $blocked $node] ? "" : $net}]
+                }
+                incr j
+            }
+        }
     }
 
     # contactable nodes: a pad keeps Gat_d, so its cut keeps Cnt_e, from every diffusion
-    set nodes [dict create]
-    set terminals [dict create]
     for {set c 0} {$c < $width} {incr c} {
+        if {[dict exists $splitSites $c]} {
+            continue
+        }
         set x [expr {$site * ($c + 0.5)}]
         set k 0
         foreach y $tracks {
@@ -370,7 +612,7 @@ proc place::poly_grid {layout} {
                         incr k
                         continue
                     }
-                    dict lappend terminals $c "p,$c,$k"
+                    dict lappend terminals [dict get $gate key] "p,$c,$k"
                 }
                 dict set nodes "p,$c,$k" $owner
             }
@@ -382,6 +624,9 @@ proc place::poly_grid {layout} {
     set edges {}
     dict for {node owner} $nodes {
         lassign [split $node ,] layer c k
+        if {[dict exists $splitSites $c]} {
+            continue
+        }
         set x [expr {$site * ($c + 0.5)}]
         set y [lindex $tracks $k]
         set up "p,$c,[expr {$k + 1}]"
@@ -411,7 +656,7 @@ proc place::poly_grid {layout} {
             }
         }
         set right "p,[expr {$c + 1}],$k"
-        if {[dict exists $nodes $right]} {
+        if {[dict exists $nodes $right] && ![dict exists $splitSites [expr {$c + 1}]]} {
             set other [dict get $nodes $right]
             if {$owner eq "" || $other eq "" || $owner eq $other} {
                 set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $site + $half}] [expr {$y + $half}]]
@@ -421,5 +666,51 @@ proc place::poly_grid {layout} {
             }
         }
     }
-    return [dict create nodes $nodes terminals $terminals edges $edges]
+
+    # a split column's contact joins the nodes beside it by poly: a jog in its own column from the
+    # contact to the track, then the track; the jog keeps Gat_b from the column's other contact
+    # and both keep Gat_d from diffusion
+    dict for {node y} $pads {
+        lassign [split $node ,] layer c k
+        set owner [dict get $nodes $node]
+        set x [expr {$site * ($c + 0.5)}]
+        set track [lindex $tracks $k]
+        set jog [list [expr {$x - $half}] [expr {min($y, $track) - $half}] [expr {$x + $half}] [expr {max($y, $track) + $half}]]
+        set clear [poly_clear $jog $boxes]
+        set otherPad ""
+        dict for {other otherY} $pads {
+            if {$other ne $node && [lindex [split $other ,] 1] == $c} {
+                lassign [box_gaps $jog [list [expr {$x - $pad}] [expr {$otherY - $pad}] \
+                    [expr {$x + $pad}] [expr {$otherY + $pad}]]] dx dy
+                if {$dx < [rule Gat_b] - 1e-9 && $dy < [rule Gat_b] - 1e-9} {
+                    set clear 0
+                }
+                set otherPad [list [expr {$x - $pad}] [expr {$otherY - $pad}] [expr {$x + $pad}] [expr {$otherY + $pad}]]
+            }
+        }
+        if {!$clear} {
+            continue
+        }
+        foreach dc {-1 1} {
+            set other "p,[expr {$c + $dc}],$k"
+            if {![dict exists $nodes $other] || [dict exists $pads $other]} {
+                continue
+            }
+            if {[dict get $nodes $other] ni [list "" $owner]} {
+                continue
+            }
+            set wire [list [expr {min($x, $x + $dc * $site) - $half}] [expr {$track - $half}] \
+                [expr {max($x, $x + $dc * $site) + $half}] [expr {$track + $half}]]
+            if {$otherPad ne ""} {
+                lassign [box_gaps $wire $otherPad] dx dy
+                if {$dx < [rule Gat_b] - 1e-9 && $dy < [rule Gat_b] - 1e-9} {
+                    continue
+                }
+            }
+            if {[poly_clear $wire $boxes]} {
+                lappend edges [expr {$dc < 0 ? [list $other $node] : [list $node $other]}]
+            }
+        }
+    }
+    return [dict create nodes $nodes terminals $terminals edges $edges pads $pads blocked $blocked]
 }

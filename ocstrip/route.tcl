@@ -48,14 +48,21 @@ proc route::build {layout} {
         if {$owner ne ""} {
             dict set fixed $node $owner
         }
+        # a split column's two contacts are placed clear of each other
         set near {}
-        foreach dk {1 -1} {
-            set other "p,$c,[expr {$k + $dk}]"
-            if {[dict exists $poly nodes $other]} {
-                lappend near $other
+        if {![dict exists $poly pads $node]} {
+            foreach dk {1 -1} {
+                set other "p,$c,[expr {$k + $dk}]"
+                if {[dict exists $poly nodes $other]} {
+                    lappend near $other
+                }
             }
         }
         dict set shadows $node $near
+    }
+    # Metal1 beside a split column's contact: only the contact's net, or none where both reach
+    dict for {node owner} [dict get $poly blocked] {
+        dict set fixed $node [expr {$owner eq "" ? " none" : $owner}]
     }
     foreach edge [dict get $poly edges] {
         lassign $edge from to
@@ -256,11 +263,11 @@ proc route::terminals {layout} {
     }
     set gates [dict get $layout poly terminals]
     foreach poly [dict get $layout polys] {
-        set site [dict get $poly site]
-        if {![dict exists $gates $site]} {
-            error "the gate of net [dict get $poly net] at site $site has no room for a contact"
+        set key [dict get $poly key]
+        if {![dict exists $gates $key]} {
+            error "the gate of net [dict get $poly net] at site [dict get $poly site] has no room for a contact"
         }
-        dict lappend terminals [dict get $poly net] [dict get $gates $site]
+        dict lappend terminals [dict get $poly net] [dict get $gates $key]
     }
     return $terminals
 }

@@ -9,7 +9,7 @@ import tempfile
 
 RULES = [
     "grid",
-    "Act_a", "Act_b",
+    "Act_a", "Act_b", "Act_c",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "M1_e",

@@ -3,6 +3,7 @@ namespace eval rules {}
 set rules::value(grid) 0.005
 set rules::value(Act_a) 0.15
 set rules::value(Act_b) 0.21
+set rules::value(Act_c) 0.23
 set rules::value(Gat_a) 0.13
 set rules::value(Gat_b) 0.18
 set rules::value(Gat_c) 0.18

@@ -12,6 +12,7 @@ tests=(
     "units"        "tclsh tests/ocstrip/test_units.tcl"
     "numbers"      "tclsh tests/ocstrip/test_numbers.tcl"
     "plan_breaks"  "tclsh tests/ocstrip/test_plan_breaks.tcl"
+    "widths"       "tclsh tests/ocstrip/test_widths.tcl"
     "bad_input"    "bash tests/ocstrip/test_bad_input.sh"
     "run_script"   "bash tests/ocstrip/test_run_script.sh"
     "worst"        "bash tests/ocstrip/test_worst.sh"

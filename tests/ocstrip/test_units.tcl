@@ -594,30 +594,34 @@ test route.nand2_pins {the NAND2 routes and A, B and Y get 2 by 2 pin blocks} -b
 
 # Search bounds
 
-# Count the columns that one improvement run scores under an effort
+# Count the columns that one improvement run scores under an effort; ::sizes keeps the column
+# count of each order scored, since a new pairing changes it
 proc improve_effort {columns uses effort} {
     set ::scored 0
+    set ::sizes {}
     trace add execution order::score enter count_score
     set result [order::improve $columns $uses $effort]
     trace remove execution order::score enter count_score
-    return [list $::scored $result]
+    return [list $::scored $result $::sizes]
 }
 
 proc count_score {command operation} {
     incr ::scored [llength [lindex $command 1]]
+    lappend ::sizes [llength [lindex $command 1]]
 }
 
-test bound.effort_just_past {an effort one score short of the need stops one score early} -body {
+test bound.effort_just_past {an effort that the last order scored would reach stops before scoring it} -body {
     set netlist [read_text $nand2 nand2]
     set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
     set columns [lreverse [order::pair $fingers]]
     set uses [order::net_uses $fingers [dict get $netlist ports]]
     set count [llength $columns]
-    lassign [improve_effort $columns $uses 1000000] need free
+    lassign [improve_effort $columns $uses 1000000] need free sizes
+    set last [lindex $sizes end]
     lassign [improve_effort $columns $uses $need] atNeed bounded
-    lassign [improve_effort $columns $uses [expr {$need - $count}]] short
-    puts "bound: $count columns, one improvement run scores $need, $short under an effort of [expr {$need - $count}]"
-    list [expr {$need > 2 * $count}] [expr {$atNeed == $need}] [expr {$bounded eq $free}] [expr {$need - $short == $count}]
+    lassign [improve_effort $columns $uses [expr {$need - $last}]] short
+    puts "bound: $count columns, one improvement run scores $need, $short under an effort of [expr {$need - $last}]"
+    list [expr {$need > 2 * $count}] [expr {$atNeed == $need}] [expr {$bounded eq $free}] [expr {$need - $short == $last}]
 } -result {1 1 1 1}
 
 # Route a placed cell under a budget of grid visits

@@ -29,9 +29,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ocstrip.toml` means
 | Cell | Function | Transistors | Width (sites) | Kit cell | Kit width (sites) |
 |---|---|---|---|---|---|
 | ocs_xnx2_1 | X = A ^ B and XN = !(A ^ B), both static CMOS outputs | 12 | 14 | xor2_1 beside xnor2_1 | 16 |
-| ocs_mux2t_1 | X = S ? A1 : A0, input inverters, transmission gates, output inverter | 12 | 15 | mux2_1 | 10 |
+| ocs_mux2t_1 | X = S ? A1 : A0, input inverters, transmission gates, output inverter | 12 | 13 | mux2_1 | 10 |
 
-The widths, transistor counts and break counts are those that `make` wrote into build/report/NAME.order on 2026-12-20; ocs_xnx2_1 has 1 break and ocs_mux2t_1 has 2. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell).
+The widths, transistor counts and break counts are those that `make` wrote into build/report/NAME.order on 2026-12-20; ocs_xnx2_1 has 1 break, and ocs_mux2t_1 has none, with its transmission-gate pair in two split columns. Each of ocs_mux2t_1's six columns meets its neighbours at a contacted node, so 13 sites is the least width of its circuit on the site grid. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell).
 
 ## How a cell is drawn
 
@@ -43,7 +43,7 @@ You write the schematic in xschem with sg13_lv_nmos and sg13_lv_pmos, and cells/
 | layout | ocstrip/run.sh (Magic with ocstrip/*.tcl) | build/mag, build/gds, build/lef, build/report/NAME.order |
 | Verilog | views/verilog.tcl | build/verilog/NAME.v |
 
-The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
+The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. A second set of tries may also pair fingers anew, including a P and an N finger of different gate nets in one split column when their widths add to at most 1.90 um, as the halves of a transmission gate. Neighbouring fingers share their node whatever their widths, with the diffusion stepping between the two gates. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
 
 Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. A gate takes its contact on any track where a poly pad keeps clear of diffusion, poly runs between neighbouring nodes where it fits, and a diffusion node is contacted only on the tracks its net's route takes. Each finger is placed near the gap between the bands or as far from it as one contact track allows, and every kept order is routed in both placements. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion over the best orders. When none routes, the closest is split: sites free of diffusion are added at the boundaries nearest the congestion, where poly can carry a net under the Metal1 of others. doc/routing.rst describes the model in full.
 
@@ -62,7 +62,7 @@ Every search is bounded by a count, so that no netlist can keep Magic busy witho
 
 | Search | Bound |
 |---|---|
-| ordering | 48 Euler tries from seed 4242 and the netlist's own order, each improved for at most 24 sweeps, sharing 300,000 column scores equally with at most 60,000 a run |
+| ordering | 48 Euler tries from seed 4242 and the netlist's own order, each improved for at most 24 sweeps, sharing 300,000 column scores equally with at most 60,000 a run; the tries run twice, without and with new pairings |
 | routing | 30 negotiation passes a placement (10 without progress end it), 8 orders in two finger placements until half of the visits are spent, then up to 16 splits in 6 rounds on each of the two closest, and 2,000,000 grid visits for the whole cell |
 
 A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
@@ -88,11 +88,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-20 on this project's 8-core machine (`make ladder`, 8 workers, ocstrip sources fc8d457035a7) took 3 min 29 s and ended with this summary:
+The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 3d129188cb26) took 5 min 22 s and ended with this summary:
 
-    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.60 over clean cells, wall time 208 s
+    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.44 over clean cells, break count the plan's on all 63 drawn, wall time 322 s
 
-Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The widest ratios were slgcp_1 (2.53), dlhrq_1 (2.33) and ebufn_2 (2.30).
+Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. Before fingers of unequal width shared diffusion and before split-gate columns, the run of the same day (sources fc8d457035a7) had the same 63 cells clean with a median ratio of 1.60 and widths that add to 1020 sites; these add to 927, and no cell is wider. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where the order without split columns is the one that routed.
 
 ## Sign-off
 
