@@ -135,6 +135,36 @@ Summary
      - minor
      - fixed
      - the dangling_drain case in tests/ocstrip/test_bad_input.sh
+   * - R25
+     - A split column's fingers can miss the contact track of narrow neighbours
+     - weakens a result
+     - fixed
+     - review.split_column_beside_narrow_fingers in tests/ocstrip/test_widths.tcl
+   * - R26
+     - Kept orders of a folded device repeat one layout
+     - weakens a result
+     - fixed
+     - review.folded_orders_kept_once in tests/ocstrip/test_widths.tcl
+   * - R27
+     - Every order was placed near before any was placed far
+     - weakens a result
+     - fixed
+     - place_route.next_order_before_split in tests/ocstrip/test_routing.tcl
+   * - R28
+     - A split column's contact can seldom leave in poly
+     - minor
+     - open
+     - doc/routing.rst states it; the closing note of the cell width work names it
+   * - R29
+     - Two transmission gates in series with four pins are not routed
+     - breaks a requirement
+     - open
+     - the tg2ser miss in tests/misses and case:ocs_case_tg2ser in signoff/pending
+   * - R30
+     - Three small cells came out one site wider than before the cell width work
+     - minor
+     - open
+     - the closing note of the cell width work names rv_tg2ser2, rv_mux2to and rv_tgpar
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -254,6 +284,29 @@ R22 and R23
 
 R24 Source or drain on its own
    MN2 Z A VSS, with Z used nowhere else, passed the netlist stage and then stopped in the draw stage with "diffusion contact of net Z is not routed". The netlist stage now refuses it by name.
+
+Review of the cell width work
+-----------------------------
+
+One reviewer who had no part in the change read doc/routing.rst and the code of unequal fingers and split-gate columns, drew 44 cells of its own (transmission gates, clocked inverters, latches and muxes with widths just under, at and over 1.90 um, narrow fingers beside wide ones, folded devices and split columns at the cell edge and side by side) and five kit cells, and judged them with ``signoff run --only drc,lvs``. It also drew 181 unchosen candidate placements that held a split column or an unequal step. Every cell and placement that was drawn passed drc and lvs, and a planted Gat.d error and a swapped gate net showed that both checks caught faults. Abutment, lef and pex were not part of the review.
+
+R25 Split column fingers out of line
+   A split column of 0.50 and 0.30 um between 0.30 um fingers (MP1 p1 A VDD 0.30, MP2 Y CKN p1 0.50, MN2 Y CK n1 0.30, MN1 n1 A VSS 0.30) was passed over in both placements, because its fingers held the other contact track from their neighbours' and the steps overlapped by -0.040 um (near) and 0.000 um (far). place::split_geometry now places the fingers for the placement: first as close to the gap as the other finger allows in the near placement, and far in the far one. The cell is drawn with its split column in 5 sites.
+
+R26 Repeated orders
+   The kept orders were told apart by finger, and the fingers of one folded device are interchangeable, so several kept slots held one layout. Orders are now told apart by device, width and sense.
+
+R27 Near before far
+   Every order was routed in the near placement before any in the far one. The reviewer's rv_tgfold kept 13 sites while a 10-site split order routes far, and in a ladder run made after R26 was fixed, sg13g2_nor4_2 came out in 18 sites from its fourth order placed near, while its first order routes far in 17. Each order is now routed near and then far before the next.
+
+R28 Poly from a split contact
+   A split contact leaves sideways in poly only where the next column has a poly node, which a full pad clear of diffusion needs. With one split column between two end contacts, neither half can leave in poly for 867 of the 1,473 width pairs on a 0.02 um grid, and both can for 66. Two crossing split columns of 0.96 and 0.94 um (rv_mux2tw) therefore do not route and the cell falls back to 15 sites with two breaks. Open.
+
+R29 Two transmission gates in series
+   tests/cases/cells/ocs_case_tg2ser (every node but M a pin) is not routed. Its unequal fingers now share M, so every kept order is the one of 0 breaks in 5 sites, which keeps two shared nodes unsplit and after its only boundary is split, while the code before drew it in 7 sites with two breaks. The same circuit with equal widths fails under both. Open, a listed miss.
+
+R30 Wider small cells
+   rv_tg2ser2 (6 to 7 sites) and rv_mux2to (16 to 17) now take an order of fewer breaks that routes only with an added site, which costs more than the breaks saved, and rv_tgpar (7 to 8) routes the best order without split columns, kept second, before narrower split orders that also route. No cell of the ladder is wider than before. Open.
 
 Findings of this project's own runs
 -----------------------------------

@@ -40,11 +40,11 @@ far
 Unequal fingers
 ---------------
 
-Neighbouring fingers of one row share their common node whatever their widths, as the plan's break count assumes, so an inverter into a wider one shares VDD and VSS with no break (tests/cases/cells/ocs_case_inv2w, 5 sites). Each finger keeps its own height under its gate, placed near or far as above, and every finger of one placement holds the same contact track, so the heights of two neighbours always overlap. Where they differ, the diffusion steps between the two gates:
+Neighbouring fingers of one row share their common node whatever their widths, as the plan's break count assumes, so an inverter into a wider one shares VDD and VSS with no break (tests/cases/cells/ocs_case_inv2w, 5 sites). Each finger keeps its own height under its gate, placed near or far as above. Every finger of one placement holds the same contact track, and a split column's fingers hold it where their widths allow, so the heights of two neighbours overlap. Where they differ, the diffusion steps between the two gates:
 
 - at a step of one site with no contact, each finger's own diffusion ends Gat_a/2 + Act_c = 0.295 um from its gate centre towards the other, which is Act_c past its own gate and 0.120 um (above Gat_d) from the other gate;
 - at a contacted step, each finger's own diffusion ends 0.15 um past the contact, 0.265 um from the other gate, and the contact may sit on any contact track of either finger;
-- a third box over the heights that both fingers hold joins the two gates; a placement where that overlap is under Act_a is passed over.
+- a third box over the heights that both fingers hold joins the two gates; a placement where that overlap is under Act_a (possible next to a split column) is passed over.
 
 place::derive checks both distances from the rule table. Folding splits a device into fingers that differ by at most one grid step. tests/cases/cells/ocs_case_notch holds an uncontacted step of unequal fingers in both rows.
 
@@ -53,9 +53,9 @@ Split-gate columns
 
 A P finger and an N finger of different gate nets may share one column, as the two halves of a transmission gate or a clocked inverter do, when their widths add to at most 1.90 um. That limit is the P band top (3.30 um) less the N band bottom (0.48 um), less 0.22 um between each finger and its own gate contact (the pad's 0.15 um and Gat_d, the same as the cut's 0.08 um and Cnt_e), less 0.48 um for two contacts one above the other (two 0.30 um pads and Gat_b); it is review R13's.
 
-place::split_geometry sets the N finger's ceiling at half of the room the two widths leave, places each finger as close to the gap as a contact track inside it allows, puts the N half's contact 0.22 um above its finger, on a track where the room allows, and the P half's at least 0.48 um above that, and gives each contact the nearest pair of Metal1 tracks whose Metal1, carried from the contact to its track, keeps M1_b. Each poly half runs from its end cap to its own contact, so the halves keep Gat_b.
+place::split_geometry places the two fingers for the placement. In the near placement the N finger's ceiling is first as high as the P finger allows and each finger sits as close to the gap as a contact track inside it allows, so both hold the tracks next to the gap as their neighbours do. In the far placement both fingers are first placed far, as their neighbours are. Other ceilings (half of the room the widths leave, then the lowest) follow when the first leaves no contact track. It puts the N half's contact 0.22 um above its finger, on a track where the room allows, and the P half's at least 0.48 um above that, and gives each contact the nearest pair of Metal1 tracks whose Metal1, carried from the contact to its track, keeps M1_b. Each poly half runs from its end cap to its own contact, so the halves keep Gat_b.
 
-For routing, each half has one poly node, on its contact's track. A Metal1 node of the column within 0.34 um of a contact takes only that contact's net, which the drawing joins to the contact across the pad's width so that no notch is left, and no net where both contacts reach. A contact's poly may leave sideways along its track to the next column, with a jog in its own column from the contact's height to the track, where the jog keeps Gat_b from the other contact and both keep Gat_d from diffusion. Two split columns whose gates cross, as those of a transmission-gate pair do, then route with one net in poly under the other's Metal1 (ocs_mux2t_1, 13 sites). A finger beside a split column's finger that shares a node of two uses with it keeps one site away with no contact (a spaced step), because its diffusion step at 0.295 um would come within Gat_d of the split column's contacts.
+For routing, each half has one poly node, on its contact's track. A Metal1 node of the column within 0.34 um of a contact takes only that contact's net, which the drawing joins to the contact across the pad's width so that no notch is left, and no net where both contacts reach. A contact's poly may leave sideways along its track to the next column's poly node, where a pad there keeps Gat_d from diffusion, with a jog in its own column from the contact's height to the track, where the jog keeps Gat_b from the other contact and both keep Gat_d from diffusion. Narrow or wide fingers beside the column often leave no such node, and then the contact is reached in Metal1 only. Two split columns whose gates cross, as those of a transmission-gate pair do, then route with one net in poly under the other's Metal1 (ocs_mux2t_1, 13 sites). A finger beside a split column's finger that shares a node of two uses with it keeps one site away with no contact (a spaced step), because its diffusion step at 0.295 um would come within Gat_d of the split column's contacts.
 
 The ordering makes split columns by exchanging the N fingers of two columns, which also joins two lone columns, and parts a column into two lone columns; the score, with width after breaks and overflow, chooses between them. The tries run twice from the same seed, first with no new pairings, as the search was before split columns, and then with them, and the best order of the first run is kept second among the candidates at the latest, because split columns take Metal1 near the gap that routing may need. When no candidate routes unsplit, the two placements that are split are the closest of all and the closest of the other kind.
 
@@ -91,7 +91,7 @@ Routing and splits
 
 The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or after 10 passes without a new fewest count of shared nodes.
 
-The kept orders are routed unsplit, all eight in the near placement and then in the far one, until half of the grid visits are spent. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Splits are added in up to six rounds and at most 16 in all, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
+The kept orders are routed unsplit in the order of their scores, each in the near and then in the far placement, until half of the grid visits are spent, so a narrower order placed far comes before a wider one placed near. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Splits are added in up to six rounds and at most 16 in all, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
 
 Bounds
 ------

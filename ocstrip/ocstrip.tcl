@@ -48,10 +48,15 @@ proc ocs::place_and_route {candidates uses ports} {
     route::reset
     set tried {}
     set unplaced ""
-    foreach mode {near far} {
-        set index 0
-        foreach candidate $candidates {
-            incr index
+    # each order in both placements before the next, so that a narrower order placed far comes
+    # before a wider one placed near
+    set index 0
+    foreach candidate $candidates {
+        incr index
+        if {[llength $tried] && $route::visits > $route::budget / 2} {
+            break
+        }
+        foreach mode {near far} {
 
             # keep half of the grid visits for the splits
             if {[llength $tried] && $route::visits > $route::budget / 2} {

@@ -502,13 +502,14 @@ proc order::run {fingers ports} {
     foreach item $sorted {
         lassign $item value candidate
         lassign [orient $candidate] breaks oriented
-        # the same fingers in the same places and senses, whatever else their records hold
+        # the same devices in the same places and senses, since the fingers of one device are
+        # interchangeable
         set key {}
         foreach column $oriented {
             lappend key [gate_nets $column]
             foreach type {p n} {
                 set finger [dict get $column $type]
-                lappend key [expr {$finger eq "" ? "" : [list [dict get $finger id] [dict get $finger left]]}]
+                lappend key [expr {$finger eq "" ? "" : [list [dict get $finger device] [dict get $finger w] [dict get $finger left]]}]
             }
         }
         if {[dict exists $seen $key]} {

@@ -199,16 +199,18 @@ proc place::near_tracks {y} {
     return [lsort -unique -integer [concat $below $above]]
 }
 
-# Whether a P and an N finger of different gates fit one split column
+# Whether a P and an N finger of different gates fit one split column in either placement
 proc place::split_fits {wP wN} {
-    return [expr {![catch {split_geometry $wP $wN}]}]
+    return [expr {![catch {split_geometry $wP $wN near}] || ![catch {split_geometry $wP $wN far}]}]
 }
 
 # Geometry of a split column: the two finger spans, set back from the gap so that two gate
 # contacts fit between them one above the other, and the height and Metal1 track of each contact
-# The ceiling of the N finger takes half of the room the two widths leave; each finger then sits
-# as close to the gap as a contact track inside it allows.
-proc place::split_geometry {wP wN} {
+# In the near placement the N finger's ceiling is first as high as the P finger allows, so that
+# both fingers hold the contact tracks next to the gap as their neighbours do; in the far
+# placement both fingers are first placed far, as their neighbours are. The other ceilings
+# follow when those leave no contact track.
+proc place::split_geometry {wP wN {mode near}} {
     set limit [get split limit]
     set clear [get split clear]
     set stack [get split stack]
@@ -223,9 +225,22 @@ proc place::split_geometry {wP wN} {
     set pLow [get bands p low]
     set highest [snap_down [expr {min($nHigh, $pHigh - $wP - 2 * $clear - $stack)}]]
     set even [snap_down [expr {min($highest, $nLow + $wN + ($limit - $wP - $wN) / 2.0)}]]
+    set lowest [expr {$nLow + $wN}]
     set nSpan ""
     set pSpan ""
-    foreach ceiling [list $even $highest [expr {$nLow + $wN}]] {
+    set ceilings [list $highest $even $lowest]
+    if {$mode eq "far"} {
+        set ceilings [list $lowest $even $highest]
+        if {![catch {list [finger_span n $wN far] [finger_span p $wP far]} spans]} {
+            lassign $spans nFar pFar
+            if {[lindex $pFar 0] - [lindex $nFar 1] >= 2 * $clear + $stack - 1e-9} {
+                set nSpan $nFar
+                set pSpan $pFar
+                set ceilings {}
+            }
+        }
+    }
+    foreach ceiling $ceilings {
         set floor [expr {max($pLow, $ceiling + 2 * $clear + $stack)}]
 
         # N finger: the highest span under the ceiling that holds a contact track
@@ -384,7 +399,7 @@ proc place::layout {columns uses {gaps {}} {mode near}} {
     set index 0
     foreach column $columns {
         if {[dict exists $column split]} {
-            set geometry [split_geometry [dict get $column p w] [dict get $column n w]]
+            set geometry [split_geometry [dict get $column p w] [dict get $column n w] $mode]
             dict set splits $index $geometry
             foreach type {p n} {
                 dict set spans $index $type [dict get $geometry $type]

@@ -13,6 +13,7 @@ tests=(
     "numbers"      "tclsh tests/ocstrip/test_numbers.tcl"
     "plan_breaks"  "tclsh tests/ocstrip/test_plan_breaks.tcl"
     "widths"       "tclsh tests/ocstrip/test_widths.tcl"
+    "tg2ser"       "tclsh tests/ocstrip/test_tg2ser.tcl"
     "bad_input"    "bash tests/ocstrip/test_bad_input.sh"
     "run_script"   "bash tests/ocstrip/test_run_script.sh"
     "worst"        "bash tests/ocstrip/test_worst.sh"

@@ -10,15 +10,15 @@ rect -48 350 1296 834
 << nmos >>
 rect 131 140 157 288
 rect 323 140 349 288
-rect 515 100 541 248
-rect 707 100 733 248
+rect 515 104 541 252
+rect 707 104 733 252
 rect 899 140 925 288
 rect 1091 140 1117 288
 << pmos >>
 rect 131 420 157 644
 rect 323 420 349 644
-rect 515 432 541 656
-rect 707 432 733 656
+rect 515 436 541 660
+rect 707 436 733 660
 rect 899 420 925 644
 rect 1091 420 1117 644
 << ndiff >>
@@ -32,17 +32,17 @@ rect 256 156 323 188
 rect 157 140 323 156
 rect 349 256 462 288
 rect 349 224 416 256
-rect 448 248 462 256
+rect 448 252 462 256
 rect 786 256 899 288
-rect 786 248 800 256
-rect 448 224 515 248
+rect 786 252 800 256
+rect 448 224 515 252
 rect 349 140 515 224
-rect 402 100 515 140
-rect 541 188 707 248
+rect 402 104 515 140
+rect 541 188 707 252
 rect 541 156 608 188
 rect 640 156 707 188
-rect 541 100 707 156
-rect 733 224 800 248
+rect 541 104 707 156
+rect 733 224 800 252
 rect 832 224 899 256
 rect 733 188 899 224
 rect 733 156 800 188
@@ -59,9 +59,9 @@ rect 1117 188 1227 224
 rect 1117 156 1181 188
 rect 1213 156 1227 188
 rect 1117 140 1227 156
-rect 733 100 846 140
+rect 733 104 846 140
 << pdiff >>
-rect 402 644 515 656
+rect 402 644 515 660
 rect 21 596 131 644
 rect 21 564 35 596
 rect 67 564 131 596
@@ -76,24 +76,24 @@ rect 157 420 323 564
 rect 349 528 515 644
 rect 349 496 416 528
 rect 448 496 515 528
-rect 349 432 515 496
-rect 541 596 707 656
+rect 349 436 515 496
+rect 541 596 707 660
 rect 541 564 608 596
 rect 640 564 707 596
 rect 541 528 707 564
 rect 541 496 608 528
 rect 640 496 707 528
-rect 541 432 707 496
-rect 733 644 846 656
+rect 541 436 707 496
+rect 733 644 846 660
 rect 733 596 899 644
 rect 733 564 800 596
 rect 832 564 899 596
 rect 733 528 899 564
 rect 733 496 800 528
 rect 832 496 899 528
-rect 733 432 899 496
-rect 349 420 462 432
-rect 786 420 899 432
+rect 733 436 899 496
+rect 349 420 462 436
+rect 786 420 899 436
 rect 925 596 1091 644
 rect 925 564 992 596
 rect 1024 564 1091 596
@@ -196,14 +196,15 @@ rect 1184 740 1216 772
 << poly >>
 rect 131 644 157 680
 rect 323 644 349 680
-rect 515 656 541 692
-rect 707 656 733 692
+rect 515 660 541 696
+rect 707 660 733 696
 rect 899 644 925 680
 rect 1091 644 1117 680
+rect 515 422 541 436
+rect 707 422 733 436
 rect 131 406 157 420
 rect 323 406 349 420
-rect 515 418 541 432
-rect 707 418 733 432
+rect 498 408 558 422
 rect 114 392 174 406
 rect 114 360 128 392
 rect 160 360 174 392
@@ -211,25 +212,24 @@ rect 114 346 174 360
 rect 306 392 366 406
 rect 306 360 320 392
 rect 352 360 366 392
+rect 498 376 512 408
+rect 544 389 558 408
+rect 690 408 750 422
+rect 544 376 637 389
+rect 498 363 637 376
+rect 498 362 558 363
 rect 306 346 366 360
-rect 498 404 558 418
-rect 498 372 512 404
-rect 544 389 558 404
-rect 690 404 750 418
-rect 899 406 925 420
-rect 1091 406 1117 420
-rect 544 372 637 389
-rect 498 363 637 372
-rect 498 358 558 363
 rect 131 288 157 346
 rect 323 288 349 346
-rect 498 308 558 322
-rect 498 276 512 308
-rect 544 276 558 308
+rect 498 312 558 326
+rect 498 280 512 312
+rect 544 280 558 312
 rect 611 321 637 363
-rect 690 372 704 404
-rect 736 372 750 404
-rect 690 358 750 372
+rect 690 376 704 408
+rect 736 376 750 408
+rect 899 406 925 420
+rect 1091 406 1117 420
+rect 690 362 750 376
 rect 882 392 942 406
 rect 882 360 896 392
 rect 928 360 942 392
@@ -239,23 +239,23 @@ rect 1074 360 1088 392
 rect 1120 360 1134 392
 rect 1074 346 1134 360
 rect 611 295 733 321
-rect 498 262 558 276
-rect 515 248 541 262
-rect 707 248 733 295
+rect 498 266 558 280
+rect 515 252 541 266
+rect 707 252 733 295
 rect 899 288 925 346
 rect 1091 288 1117 346
 rect 131 104 157 140
 rect 323 104 349 140
 rect 899 104 925 140
 rect 1091 104 1117 140
-rect 515 64 541 100
-rect 707 64 733 100
+rect 515 68 541 104
+rect 707 68 733 104
 << polycont >>
 rect 128 360 160 392
 rect 320 360 352 392
-rect 512 372 544 404
-rect 512 276 544 308
-rect 704 372 736 404
+rect 512 376 544 408
+rect 512 280 544 312
+rect 704 376 736 408
 rect 896 360 928 392
 rect 1088 360 1120 392
 << metal1 >>
@@ -310,22 +310,22 @@ rect 598 496 608 528
 rect 640 496 650 528
 rect 790 496 800 528
 rect 832 496 842 528
-rect 502 404 554 460
-rect 502 372 512 404
-rect 544 372 554 404
-rect 694 372 704 404
-rect 736 372 746 404
-rect 512 360 544 372
-rect 704 324 736 372
-rect 512 308 736 324
-rect 502 276 512 308
-rect 544 292 736 308
-rect 544 276 554 292
+rect 502 408 554 460
+rect 502 376 512 408
+rect 544 376 554 408
+rect 694 376 704 408
+rect 736 376 746 408
+rect 512 360 544 376
+rect 704 324 736 376
+rect 512 312 736 324
+rect 502 280 512 312
+rect 544 292 736 312
+rect 544 280 554 292
 rect 25 224 35 256
 rect 67 224 352 256
 rect 406 224 416 256
 rect 448 224 458 256
-rect 502 224 554 276
+rect 502 224 554 280
 rect 800 256 832 496
 rect 896 460 928 632
 rect 992 596 1024 712

@@ -291,7 +291,7 @@ test order.overflow_ranks_before_width {an order that overflows ranks below one 
 } -result {1 0}
 
 # An order that fails is replaced by the next order before any split
-test place_route.next_order_before_split {the first order fails, so the second is routed with no split} -body {
+test place_route.next_order_before_split {the first placement fails, so the next, the same order placed far, is routed with no split} -body {
     set built [build $nand2 nand2]
     set ordered [dict get $built ordered]
     set first [lindex [dict get $ordered candidates] 0]
@@ -308,8 +308,8 @@ test place_route.next_order_before_split {the first order fails, so the second i
     rename route::run {}
     rename route::run_plain route::run
     lassign $outcome chosen layout result splits
-    list [dict get $chosen label] $splits $::calls [dict get $result ok]
-} -result {second 0 2 1}
+    list [dict get $chosen label] [dict get $layout mode] $splits $::calls [dict get $result ok]
+} -result {first far 0 2 1}
 
 # Review: the message of a cell that does not route gives the placements actually tried
 test place_route.failure_message {two orders in two placements that never route give a message with the count} -body {
@@ -328,7 +328,7 @@ test place_route.failure_message {two orders in two placements that never route 
     rename route::run {}
     rename route::run_plain route::run
     list $message $other
-} -result {{routing failed in 4 placements unsplit of 2 orders, and last for order 2, near fingers, with 1 split after 3 passes (1 node shared)} {routing failed in 2 placements unsplit of 1 order, and last for order 1, far fingers, with 1 split after 1 pass (net B found no path)}}
+} -result {{routing failed in 4 placements unsplit of 2 orders, and last for order 1, far fingers, with 1 split after 3 passes (1 node shared)} {routing failed in 2 placements unsplit of 1 order, and last for order 1, far fingers, with 1 split after 1 pass (net B found no path)}}
 
 # A split adds a site that neither row's diffusion crosses. The NAND2 columns share contacted VDD
 # two sites apart, and a split turns that into two end contacts and a free site, four apart.

@@ -222,7 +222,7 @@ test split.drawn_halves_keep_apart {in ocs_mux2t_1 as drawn, the two halves of e
     set result
 } -result {ok ok ok ok}
 
-test split.geometry_r13 {every split column of widths adding to at most 1.90 um keeps its fingers in their bands, each holding a contact track, and its two contacts Gat_b, Gat_d, Cnt_e and M1_b clear} -body {
+test split.geometry_r13 {in both placements, every split column of widths adding to at most 1.90 um keeps its fingers in their bands, each holding a contact track, and its two contacts Gat_b, Gat_d, Cnt_e and M1_b clear} -body {
     set pad [place::get pad]
     set cut [place::get cut]
     set half [expr {$rules::value(M1_a) / 2.0}]
@@ -230,39 +230,41 @@ test split.geometry_r13 {every split column of widths adding to at most 1.90 um 
     set tracks [place::get tracks]
     set checked 0
     set faults {}
-    for {set p 30} {$p <= 120} {incr p 2} {
-        for {set n 30} {$n <= 96} {incr n 2} {
-            set wP [expr {$p / 100.0}]
-            set wN [expr {$n / 100.0}]
-            if {$wP + $wN > 1.90 + 1e-9} {
-                continue
-            }
-            incr checked
-            if {[catch {place::split_geometry $wP $wN} geometry]} {
-                lappend faults "$wP/$wN: $geometry"
-                continue
-            }
-            lassign [dict get $geometry n] nLow nHigh
-            lassign [dict get $geometry p] pLow pHigh
-            set nY [dict get $geometry padn y]
-            set pY [dict get $geometry padp y]
-            set nTrack [lindex $tracks [dict get $geometry padn track]]
-            set pTrack [lindex $tracks [dict get $geometry padp track]]
-            set ok [expr {
-                $nLow >= [place::get bands n low] - 1e-9 && $pHigh <= [place::get bands p high] + 1e-9
-                && abs($nHigh - $nLow - $wN) < 1e-6 && abs($pHigh - $pLow - $wP) < 1e-6
-                && $pY - $nY >= 2 * $pad + $rules::value(Gat_b) - 1e-9
-                && $nY - $nHigh >= $clear - 1e-9 && $pLow - $pY >= $clear - 1e-9
-                && [llength [place::contact_tracks [dict get $geometry n]]] > 0
-                && [llength [place::contact_tracks [dict get $geometry p]]] > 0
-                && min($pY, $pTrack) - max($nY, $nTrack) - 2 * $half >= $rules::value(M1_b) - 1e-9}]
-            if {!$ok} {
-                lappend faults "$wP/$wN: $geometry"
+    foreach mode {near far} {
+        for {set p 30} {$p <= 120} {incr p 2} {
+            for {set n 30} {$n <= 96} {incr n 2} {
+                set wP [expr {$p / 100.0}]
+                set wN [expr {$n / 100.0}]
+                if {$wP + $wN > 1.90 + 1e-9} {
+                    continue
+                }
+                incr checked
+                if {[catch {place::split_geometry $wP $wN $mode} geometry]} {
+                    lappend faults "$mode $wP/$wN: $geometry"
+                    continue
+                }
+                lassign [dict get $geometry n] nLow nHigh
+                lassign [dict get $geometry p] pLow pHigh
+                set nY [dict get $geometry padn y]
+                set pY [dict get $geometry padp y]
+                set nTrack [lindex $tracks [dict get $geometry padn track]]
+                set pTrack [lindex $tracks [dict get $geometry padp track]]
+                set ok [expr {
+                    $nLow >= [place::get bands n low] - 1e-9 && $pHigh <= [place::get bands p high] + 1e-9
+                    && abs($nHigh - $nLow - $wN) < 1e-6 && abs($pHigh - $pLow - $wP) < 1e-6
+                    && $pY - $nY >= 2 * $pad + $rules::value(Gat_b) - 1e-9
+                    && $nY - $nHigh >= $clear - 1e-9 && $pLow - $pY >= $clear - 1e-9
+                    && [llength [place::contact_tracks [dict get $geometry n]]] > 0
+                    && [llength [place::contact_tracks [dict get $geometry p]]] > 0
+                    && min($pY, $pTrack) - max($nY, $nTrack) - 2 * $half >= $rules::value(M1_b) - 1e-9}]
+                if {!$ok} {
+                    lappend faults "$mode $wP/$wN: $geometry"
+                }
             }
         }
     }
     list $checked $faults
-} -result {1473 {}}
+} -result {2946 {}}
 
 test split.geometry_refuses {widths past 1.90 um, and a finger too narrow for a contact, are refused by name} -body {
     list [catch {place::split_geometry 1.17 0.74} a] $a [catch {place::split_geometry 1.00 0.20} b] $b
@@ -292,5 +294,48 @@ test split.choice_other_kind {the placements split are the closest, then the clo
     lappend result [lmap item [ocs::split_choice [lrange $list 0 1] 2] {lindex $item 3}]
     lappend result [lmap item [ocs::split_choice $list 1] {lindex $item 3}]
 } -result {{a d} {a d} {a b} a}
+
+# Review of the cell width work
+
+test review.split_column_beside_narrow_fingers {a split column of 0.50 and 0.30 um beside 0.30 um fingers is placed in both placements} -body {
+    # near: the split N finger holds the track next to the gap as its neighbour does, and far
+    # both sit far; before, the split column's fingers held the other track and the step
+    # between them overlapped by -0.040 um (near) and 0.000 um (far)
+    set text {* clocked inverter of narrow fingers
+.subckt cinvmix A CK CKN Y VDD VSS
+MP1 p1 A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+MP2 Y CKN p1 VDD sg13_lv_pmos w=0.5u l=0.13u
+MN2 Y CK n1 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+}
+    set netlist [read_text $text cinvmix]
+    set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
+    set ordered [order::run $fingers [dict get $netlist ports]]
+    set columns [dict get $ordered columns]
+    set result [list [llength [split_devices [dict create columns $columns]]]]
+    foreach mode {near far} {
+        lappend result $mode [catch {place::layout $columns [dict get $ordered uses] {} $mode} message]
+    }
+    set result
+} -result {1 near 0 far 0}
+
+test review.folded_orders_kept_once {the two fingers of a folded device are one order, not two, among the kept candidates} -body {
+    set text {* inverter folded into two fingers in each row
+.subckt inv4 A Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+MN1 Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
+.ends
+}
+    set netlist [read_text $text inv4]
+    set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
+    set keys {}
+    foreach candidate [dict get [order::run $fingers [dict get $netlist ports]] candidates] {
+        lappend keys [lmap column [dict get $candidate columns] {
+            list [dict get $column p device] [dict get $column p left] [dict get $column n device] [dict get $column n left]
+        }]
+    }
+    expr {[llength $keys] == [llength [lsort -unique $keys]]}
+} -result 1
 
 finish_tests

@@ -63,7 +63,7 @@ Every search is bounded by a count, so that no netlist can keep Magic busy witho
 | Search | Bound |
 |---|---|
 | ordering | 48 Euler tries from seed 4242 and the netlist's own order, each improved for at most 24 sweeps, sharing 300,000 column scores equally with at most 60,000 a run; the tries run twice, without and with new pairings |
-| routing | 30 negotiation passes a placement (10 without progress end it), 8 orders in two finger placements until half of the visits are spent, then up to 16 splits in 6 rounds on each of the two closest, and 2,000,000 grid visits for the whole cell |
+| routing | 30 negotiation passes a placement (10 without progress end it), 8 orders, each in two finger placements, until half of the visits are spent, then up to 16 splits in 6 rounds on each of two closest placements, and 2,000,000 grid visits for the whole cell |
 
 A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
 
@@ -88,11 +88,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 3d129188cb26) took 5 min 22 s and ended with this summary:
+The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 929ced981ba0) took 6 min 25 s and ended with this summary:
 
-    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.44 over clean cells, break count the plan's on all 63 drawn, wall time 322 s
+    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.44 over clean cells, break count the plan's on all 63 drawn, wall time 385 s
 
-Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. Before fingers of unequal width shared diffusion and before split-gate columns, the run of the same day (sources fc8d457035a7) had the same 63 cells clean with a median ratio of 1.60 and widths that add to 1020 sites; these add to 927, and no cell is wider. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where the order without split columns is the one that routed.
+Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. Before fingers of unequal width shared diffusion and before split-gate columns, the run of the same day (sources fc8d457035a7) had the same 63 cells clean with a median ratio of 1.60 and widths that add to 1020 sites; these add to 914, and no cell is wider. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where only the order without split columns routed. Of the 63 clean cells, 45 have no break and no added site, and their median ratio is 1.40: the contacted pitch of 0.96 um on the site grid sets their width.
 
 ## Sign-off
 
