@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, and a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
 
 Summary
 -------
@@ -259,7 +259,7 @@ R15 Pin size
 Review of the big-cell routing model
 ------------------------------------
 
-One reviewer who had no part in the change read doc/routing.rst and ocstrip/place.tcl, route.tcl, order.tcl, ocstrip.tcl and draw.tcl, drew kit cells, 20 random netlists of 10 to 24 transistors and the case cells, and judged them with ``signoff run --only drc,lvs``. The code changed while the review ran, so some cells were drawn before the fixes below. Abutment, lef, pex, antenna and the rebuilt check were not part of the review.
+A review session that had no part in the change read doc/routing.rst and ocstrip/place.tcl, route.tcl, order.tcl, ocstrip.tcl and draw.tcl, drew kit cells, 20 random netlists of 10 to 24 transistors and the case cells, and judged them with ``signoff run --only drc,lvs``. The code changed while the review ran, so some cells were drawn before the fixes below. Abutment, lef, pex, antenna and the rebuilt check were not part of the review.
 
 R16 Gate pad beside its own net's sideways poly
    ocs_case_fa28, drawn by the code before the fix, failed Gat.b at (14.947, 1.752) and (18.652, 2.007), and sg13g2_dlhr_1 of the first ladder run failed it at (4.252, 1.752). In each, a pad sat one track from where its own net's poly turned sideways, which leaves a notch of 0.125 um. The router allows it, because a net's own nodes are outside its shadow. ocstrip/draw.tcl now fills the space between the pad and that poly at pad width. Both cells are clean when drawn again.
@@ -288,7 +288,7 @@ R24 Source or drain on its own
 Review of the cell width work
 -----------------------------
 
-One reviewer who had no part in the change read doc/routing.rst and the code of unequal fingers and split-gate columns, drew 44 cells of its own (transmission gates, clocked inverters, latches and muxes with widths just under, at and over 1.90 um, narrow fingers beside wide ones, folded devices and split columns at the cell edge and side by side) and five kit cells, and judged them with ``signoff run --only drc,lvs``. It also drew 181 unchosen candidate placements that held a split column or an unequal step. Every cell and placement that was drawn passed drc and lvs, and a planted Gat.d error and a swapped gate net showed that both checks caught faults. Abutment, lef and pex were not part of the review.
+A review session that had no part in the change read doc/routing.rst and the code of unequal fingers and split-gate columns, drew 44 cells, 39 of its own (transmission gates, clocked inverters, latches and muxes with widths just under, at and over 1.90 um, narrow fingers beside wide ones, folded devices and split columns at the cell edge and side by side) and five kit cells, and judged them with ``signoff run --only drc,lvs``. It also drew 181 unchosen candidate placements that held a split column or an unequal step. Every cell and placement that was drawn passed drc and lvs, and a planted Gat.d error and a swapped gate net showed that both checks caught faults. Abutment, lef and pex were not part of the review.
 
 R25 Split column fingers out of line
    A split column of 0.50 and 0.30 um between 0.30 um fingers (MP1 p1 A VDD 0.30, MP2 Y CKN p1 0.50, MN2 Y CK n1 0.30, MN1 n1 A VSS 0.30) was passed over in both placements, because its fingers held the other contact track from their neighbours' and the steps overlapped by -0.040 um (near) and 0.000 um (far). place::split_geometry now places the fingers for the placement: first as close to the gap as the other finger allows in the near placement, and far in the far one. The cell is drawn with its split column in 5 sites.
@@ -297,7 +297,7 @@ R26 Repeated orders
    The kept orders were told apart by finger, and the fingers of one folded device are interchangeable, so several kept slots held one layout. Orders are now told apart by device, width and sense.
 
 R27 Near before far
-   Every order was routed in the near placement before any in the far one. The reviewer's rv_tgfold kept 13 sites while a 10-site split order routes far, and in a ladder run made after R26 was fixed, sg13g2_nor4_2 came out in 18 sites from its fourth order placed near, while its first order routes far in 17. Each order is now routed near and then far before the next.
+   Every order was routed in the near placement before any in the far one. The review's rv_tgfold kept 13 sites while a 10-site split order routes far, and in a ladder run made after R26 was fixed, sg13g2_nor4_2 came out in 18 sites from its fourth order placed near, while its first order routes far in 17. Each order is now routed near and then far before the next.
 
 R28 Poly from a split contact
    A split contact leaves sideways in poly only where the next column has a poly node, which a full pad clear of diffusion needs. With one split column between two end contacts, neither half can leave in poly for 867 of the 1,473 width pairs on a 0.02 um grid, and both can for 66. Two crossing split columns of 0.96 and 0.94 um (rv_mux2tw) therefore do not route and the cell falls back to 15 sites with two breaks. Open.
