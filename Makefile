@@ -4,6 +4,13 @@ CELLS := ocs_xnx2_1 ocs_mux2t_1
 BUILD := build
 SHELL := /bin/bash
 
+# One Python for every target: $PYTHON_EXE where set, else python3; set PYTHON to use another
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+export PYTHON
+
+# The shell's PDK may name another kit, and the kit's ngspice and Magic set-up read it
+export PDK := ihp-sg13g2
+
 # test cells of the diffusion bands and of big-cell routing, drawn under build/cases and never shipped
 CASES := ocs_case_n108 ocs_case_n200 ocs_case_full ocs_case_fa28 ocs_case_inv2w ocs_case_notch ocs_case_tg190 ocs_case_tg194
 
@@ -14,7 +21,7 @@ LAYOUTS := $(CELLS:%=$(BUILD)/mag/%.mag)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CASE_LAYOUTS := $(CASES:%=$(BUILD)/cases/mag/%.mag)
 
-.PHONY: all netlists layouts verilog views cases test unit signoff ladder clean
+.PHONY: all netlists layouts verilog views cases test unit signoff ladder clean python-path
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -42,7 +49,7 @@ $(BUILD)/verilog/%.v: cells/$$*/$$*.tcl views/verilog.tcl
 	tclsh views/verilog.tcl $* $@
 
 tech/rules.tcl: tech/rules.py
-	python3 tech/rules.py
+	$(PYTHON) tech/rules.py
 
 # Copy the built views that the library ships into cells/
 views: all
@@ -66,7 +73,11 @@ test: all cases
 
 # Draw every cell of the kit's CDL under build/ladder and write reports/ladder.csv
 ladder: tech/rules.tcl
-	python3 ladder/ladder.py $(if $(LADDER_WORKERS),--workers $(LADDER_WORKERS))
+	$(PYTHON) ladder/ladder.py $(if $(LADDER_WORKERS),--workers $(LADDER_WORKERS))
 
 clean:
 	rm -rf $(BUILD)
+
+# Name the Python that the targets run, for .ci/run
+python-path:
+	@echo $(PYTHON)

@@ -198,7 +198,7 @@ def read_gds(path):
 
     return {
         "boundary": um((box.left, box.bottom, box.right, box.top)),
-        "boundary_is_box": boundary.count() == 1 and boundary[0].is_box(),
+        "boundary_is_box": boundary.count() == 1 and all(polygon.is_box() for polygon in boundary.each()),
         "shapes": {name: region.count() for name, region in regions.items()},
         "bands": {name: [um(band) for band in full_width_bands(regions[name], box.left, box.right)]
                   for name in ("Metal1", "Activ", "pSD", "NWell")},

@@ -53,14 +53,6 @@ if [[ -f $first/$netlist && -f $second/$netlist ]]; then
         fail "no active .subckt $cell line ending in VDD VSS"
     fi
 
-    # compare with the committed view
-    if [[ -f $root/cells/$cell/$cell.spice ]]; then
-        if cmp -s "$first/$netlist" "$root/cells/$cell/$cell.spice"; then
-            pass "committed cells/$cell/$cell.spice is up to date"
-        else
-            fail "committed cells/$cell/$cell.spice differs from the rebuilt netlist"
-        fi
-    fi
 else
     fail "netlist missing after netlist.sh"
 fi

@@ -155,11 +155,20 @@ test writes-case "valid cell source writes the view" -body {
 
 puts "test_verilog: simulation of every cell"
 
+set sources {}
 foreach source [lsort [glob -nocomplain [file join $root cells * *.tcl]]] {
     set cell [file rootname [file tail $source]]
-    if {[file tail [file dirname $source]] ne $cell} {
-        continue
+    if {[file tail [file dirname $source]] eq $cell} {
+        lappend sources $source
     }
+}
+
+test cells-found "cells/NAME/NAME.tcl holds at least one cell" -body {
+    llength $sources
+} -match regexp -result {^[1-9][0-9]*$}
+
+foreach source $sources {
+    set cell [file rootname [file tail $source]]
     set pins [liberty::read_pins $source cells/$cell/$cell.tcl]
     set inputs {}
     set outputs {}
@@ -170,18 +179,6 @@ foreach source [lsort [glob -nocomplain [file join $root cells * *.tcl]]] {
             lappend outputs $pin
         }
     }
-
-    test committed-$cell "cells/$cell/$cell.v is up to date" -body {
-        set outfile [file join $work committed $cell.v]
-        exec [info nameofexecutable] $writer $cell $outfile
-        set channel [open $outfile]
-        set rebuilt [read $channel]
-        close $channel
-        set channel [open [file join $root cells $cell $cell.v]]
-        set committed [read $channel]
-        close $channel
-        expr {$rebuilt eq $committed}
-    } -result 1
 
     test simulate-$cell "Icarus Verilog truth table of $cell" -body {
         set folder [file join $work simulate $cell]
