@@ -24,7 +24,7 @@ Summary
      - A break of one empty step fails Act.b
      - blocks sign-off
      - fixed
-     - ``signoff`` drc on both cells (each has a break), and the spacing cases in tests/ocstrip/test_units.tcl
+     - ``signoff`` drc on ocs_xnx2_1 (one break) and on the case cells with breaks (ocs_case_fa28, ocs_case_tg190 and ocs_case_tg194), and the spacing cases in tests/ocstrip/test_units.tcl
    * - R3
      - The Verilog source and the committed Verilog view were one file
      - blocks sign-off
@@ -179,7 +179,7 @@ Summary
      - Transmission-gate data pins make mux timing depend on the driver
      - breaks the timing model
      - fixed
-     - the ``signoff`` spec row mux_driver_shift, tests/cells/test_input_gates.tcl and tests/cells/test_mux_driver.sh
+     - the ``signoff`` spec row mux_driver_shift and tests/cells/test_input_gates.tcl
    * - S2
      - Screening side states at one grid point drops states that are slowest elsewhere
      - optimistic Liberty
@@ -210,7 +210,7 @@ R5 Characterisation time
    Open. The characteriser is the next part to be built.
 
 R6 Poly position
-   Poly lines sit at site centres (x = 0.24 + 0.48 k). ocs_xnx2_1 takes 14 sites against 16 for xor2_1 beside xnor2_1. ocs_mux2t_1 takes 15 sites against 10 for mux2_1, because its transmission gates cross D0 and D1 (see roadmap:ocstrip:split_gate).
+   Poly lines sit at site centres (x = 0.24 + 0.48 k). ocs_xnx2_1 takes 14 sites against 16 for xor2_1 beside xnor2_1. ocs_mux2t_1 takes 13 sites against 10 for mux2_1, with its transmission-gate pair in two split columns and no break. Its six columns meet at seven contacted nodes, so 13 sites is the least width of that circuit on the site grid. Both widths are those of ``make`` on 2026-12-20 (build/report/NAME.order).
 
 R8 Pin tracks
    The template test checks that each pin of sg13g2_inv_1 covers a Metal2 track (pitch 0.48 um, offset 0, from the kit's LEF). Each ocstrip pin is a Metal1 block of two columns by two tracks, which covers the track between its columns and holds a Via1.
@@ -303,7 +303,7 @@ R28 Poly from a split contact
    A split contact leaves sideways in poly only where the next column has a poly node, which a full pad clear of diffusion needs. With one split column between two end contacts, neither half can leave in poly for 867 of the 1,473 width pairs on a 0.02 um grid, and both can for 66. Two crossing split columns of 0.96 and 0.94 um (rv_mux2tw) therefore do not route and the cell falls back to 15 sites with two breaks. Open.
 
 R29 Two transmission gates in series
-   tests/cases/cells/ocs_case_tg2ser (every node but M a pin) is not routed. Its unequal fingers now share M, so every kept order is the one of 0 breaks in 5 sites, which keeps two shared nodes unsplit and after its only boundary is split, while the code before drew it in 7 sites with two breaks. The same circuit with equal widths fails under both. Open, a listed miss.
+   tests/cases/cells/ocs_case_tg2ser (every node but M a pin) is not routed. Its unequal fingers now share M, so the two kept orders are the one of 0 breaks in 5 sites and its mirror, and each keeps two shared nodes unsplit and after its only boundary is split, while the code before drew it in 7 sites with two breaks. The same circuit with equal widths fails under both. Open, a listed miss.
 
 R30 Wider small cells
    rv_tg2ser2 (6 to 7 sites) and rv_mux2to (16 to 17) now take an order of fewer breaks that routes only with an added site, which costs more than the breaks saved, and rv_tgpar (7 to 8) routes the best order without split columns, kept second, before narrower split orders that also route. No cell of the ladder is wider than before. Open.
@@ -321,7 +321,7 @@ Cases of the second reading
 ---------------------------
 
 S1 Transmission-gate data pins
-   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only, and tests/cells/test_input_gates.tcl holds every cell to that rule. ``bash tests/cells/test_mux_driver.sh`` simulates the schematic netlist at tt, 1.2 V and 25 C, with A0 at 0, A1 at 1, a 100 ps ramp on S and 5 fF on X. The S-to-X delay is 87.94 ps with an ideal source on A1, 87.75 ps through 4 kohm and 87.86 ps from an inverter of sg13g2_inv_1's size, well inside the project's 2 ps bound for this case. A copy without the input inverters moves by 42.77 ps and 24.27 ps on the same bench. The case is also a row of the sign-off configuration: the [[spec]] row mux_driver_shift runs benches/mux_driver.sp on the extracted cell at both corners and bounds the shift at 2 ps (``signoff sim signoff/ocstrip.toml mux_driver`` gave 0.049 ps typical and 0.019 ps slow). The change of a data pin's capacitance with S was not simulated.
+   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only, and tests/cells/test_input_gates.tcl holds every cell to that rule. The [[spec]] row mux_driver_shift of signoff/ocstrip.toml runs benches/mux_driver.sp on the extracted cell at both corners, with A0 at 0, A1 at 1, a 100 ps ramp on S and 5 fF on X, and bounds the change of the S-to-X delay between an ideal source and 4 kohm on A1 at 2 ps. ``signoff run signoff/ocstrip.toml`` in ``make test`` of a clean clone of main at b7f06d8 (2026-12-20) gave 0.384 ps typical and 0.703 ps slow. The row is the only judge of this figure, and the project keeps no second copy of the deck. The change of a data pin's capacitance with S was not simulated.
 
 S2 Side-state screening
    Screening at one interior grid point can drop a state that is slowest at a grid corner, because the switching threshold of its path shifts the delay with slew, and load can reverse the order too. The slowest delay and the slowest output transition need not come from the same state. The characteriser will screen every state at the four grid corners and at the interior point, for delay and for transition separately, and carry each state that is slowest or within 2% at any of them.

@@ -89,9 +89,9 @@ The count is a necessary condition, not a sufficient one. It leaves out the pins
 Routing and splits
 ------------------
 
-The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or after 10 passes without a new fewest count of shared nodes.
+The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or sooner when 10 passes in a row bring no new fewest count of shared nodes.
 
-The kept orders are routed unsplit in the order of their scores, each in the near and then in the far placement, until half of the grid visits are spent, so a narrower order placed far comes before a wider one placed near. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Splits are added in up to six rounds and at most 16 in all, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
+The kept orders are routed unsplit in the order of their scores, each in the near and then in the far placement, so a narrower order placed far comes before a wider one placed near. A placement after the first is started only while at most half of the grid visits (1,000,000) have been spent, to keep visits for the splits. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Each of the two placements is split in up to six rounds and at most 16 times, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
 
 Bounds
 ------
@@ -103,7 +103,21 @@ The work of one cell is bounded by counts, so the same input always gives the sa
 
    * - Bound
      - Value
-   * - Ordering, each of the two sets of 49 improvement runs of a cell (without and with new pairings)
-     - 300,000 column scores, shared equally, and at most 60,000 a run
-   * - Routing
-     - 2,000,000 grid visits, half of them kept for the splits
+   * - Improvement runs
+     - 49 in each of two sets, the first without and the second with new pairings, each from the netlist's own order and 48 Euler tries from seed 4242
+   * - Sweeps
+     - 24 a run
+   * - Column scores
+     - 300,000 for each set, shared equally as 6,122 a run, so at most 599,956 for a cell
+   * - Kept orders
+     - 8, with the best order of the first set among the first two
+   * - Negotiation passes
+     - 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes
+   * - Unsplit placements
+     - each kept order near and then far, and a placement after the first only while at most 1,000,000 grid visits have been spent
+   * - Split placements
+     - at most 2, each in up to 6 rounds and with at most 16 splits
+   * - Grid visits
+     - 2,000,000 for the whole cell, unsplit and split placements together
+
+A run checks its share before it scores an order, and stops when that order's columns would take it past 6,122, so it never scores more. A share smaller than the finger limit of 96 is refused, because the starting order of a run must fit in it. The visits are counted in the router's search, so the cell stops with an error at the visit that passes 2,000,000. tests/ocstrip/test_bounds.tcl checks each bound at its last value and one step past it.

@@ -8,7 +8,6 @@ namespace eval order {
     variable tries 48
     variable sweeps 24
     variable keep 8
-    variable effort 60000
     variable budget 300000
 }
 
@@ -418,12 +417,16 @@ proc order::repair {columns i j} {
 
 # Improve an order by swaps, moves, reversals and new pairings
 # The work of one run is bounded by the columns it scores, so that a wide cell stops
-# after a fixed amount of work rather than after count squared times the sweeps.
+# after a fixed amount of work rather than after count squared times the sweeps. The bound is
+# checked before each score, so a run never scores past its effort.
 proc order::improve {columns uses effort} {
     variable sweeps
     variable splitting
-    set best [score $columns $uses]
     set count [llength $columns]
+    if {$count > $effort} {
+        error "an effort of $effort column scores cannot score the $count columns of the starting order"
+    }
+    set best [score $columns $uses]
     set spent $count
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set changed 0
@@ -443,16 +446,16 @@ proc order::improve {columns uses effort} {
                     lappend candidates {*}[repair $columns $i $j]
                 }
                 foreach candidate $candidates {
+                    if {$spent + [llength $candidate] > $effort} {
+                        return [list $best $columns]
+                    }
+                    incr spent [llength $candidate]
                     set value [score $candidate $uses]
                     if {[better $value $best]} {
                         set best $value
                         set columns $candidate
                         set count [llength $columns]
                         set changed 1
-                    }
-                    incr spent [llength $candidate]
-                    if {$spent >= $effort} {
-                        return [list $best $columns]
                     }
                 }
             }
@@ -472,14 +475,18 @@ proc order::run {fingers ports} {
     variable seed
     variable tries
     variable keep
-    variable effort
     variable budget
     variable limits
     variable splitting
     unset -nocomplain limits
     set columns [pair $fingers]
     set uses [net_uses $fingers $ports]
-    set share [expr {min($effort, $budget / ($tries + 1))}]
+
+    # a run must be able to score the starting order of the largest cell that folding allows
+    set share [expr {$budget / ($tries + 1)}]
+    if {$share < $fold::limit} {
+        error "a share of $share column scores a run is less than the finger limit of $fold::limit"
+    }
     set found {}
     foreach splitting {0 1} {
         expr {srand($seed)}

@@ -1,64 +1,150 @@
 #!/usr/bin/env bash
 # Project test runner
 set -u
-cd "$(dirname "$0")/.."
 
-# each entry: name, then the command
-tests=(
-    "rules"        "python3 tests/tech/test_rules.py"
-    "template"     "python3 tests/tech/test_template.py"
-    "netlist"      "bash tests/views/test_netlist.sh"
-    "verilog"      "tclsh tests/views/test_verilog.tcl"
-    "units"        "tclsh tests/ocstrip/test_units.tcl"
-    "numbers"      "tclsh tests/ocstrip/test_numbers.tcl"
-    "plan_breaks"  "tclsh tests/ocstrip/test_plan_breaks.tcl"
-    "widths"       "tclsh tests/ocstrip/test_widths.tcl"
-    "tg2ser"       "tclsh tests/ocstrip/test_tg2ser.tcl"
-    "bad_input"    "bash tests/ocstrip/test_bad_input.sh"
-    "run_script"   "bash tests/ocstrip/test_run_script.sh"
-    "worst"        "bash tests/ocstrip/test_worst.sh"
-    "input_gates"  "tclsh tests/cells/test_input_gates.tcl"
-    "mux_driver"   "bash tests/cells/test_mux_driver.sh"
-    "routing"      "tclsh tests/ocstrip/test_routing.tcl"
-    "fa56"         "bash tests/ocstrip/test_fa56.sh"
-    "ladder"       "python3 tests/ladder/test_ladder.py"
-)
-
-# listed misses fail without failing the run; tests/misses holds "name  reason" rows
-declare -A misses=()
-if [[ -f tests/misses ]]; then
-    while read -r name reason; do
-        [[ -z $name || $name == \#* ]] && continue
-        misses[$name]=$reason
-    done < tests/misses
+if [[ $# -gt 2 ]]; then
+    echo "usage: tests/run.sh [LIST [MISSES]]" >&2
+    exit 2
 fi
 
+# Take the lists relative to the caller's folder, before moving to the top
+list_name=${1:-tests/list}
+missing_name=${2:-tests/misses}
+list=$list_name
+missing=$missing_name
+root=$(cd "$(dirname "$0")/.." && pwd)
+if [[ $# -ge 1 && $list != /* ]]; then
+    list=$PWD/$list
+fi
+if [[ $# -ge 2 && $missing != /* ]]; then
+    missing=$PWD/$missing
+fi
+cd "$root" || exit 1
+
+# Use the Python that the Makefile chose, and never pick one here
+if [[ -z ${PYTHON:-} ]]; then
+    echo "run.sh: PYTHON is not set; run the tests through make, or set PYTHON to the Python with klayout" >&2
+    exit 1
+fi
+if ! python_version=$($PYTHON -c 'import sys; print(sys.executable, sys.version.split()[0])' 2>&1); then
+    echo "run.sh: PYTHON ($PYTHON) does not run: $python_version" >&2
+    exit 1
+fi
+export PYTHON
+klayout_version=$($PYTHON -c 'import klayout; print(klayout.__version__)' 2>/dev/null) ||
+    klayout_version="not importable"
+echo "python: $PYTHON ($python_version), klayout $klayout_version"
+
+errors=0
+error() { echo "ERROR: $*"; errors=$((errors + 1)); }
+
+for file in "$list" "$missing"; do
+    if [[ ! -r $file || -d $file ]]; then
+        echo "run.sh: cannot read $file" >&2
+        exit 1
+    fi
+done
+
+# Read the list: a name, then the command
+names=()
+commands=()
+declare -A listed=()
+number=0
+while IFS= read -r line || [[ -n $line ]]; do
+    number=$((number + 1))
+    [[ $line =~ ^[[:space:]]*(#|$) ]] && continue
+    read -r name command <<< "$line"
+    if [[ ! $name =~ ^[A-Za-z0-9_.-]+$ ]]; then
+        error "$list_name line $number: '$name' is not a test name"
+    elif [[ -z $command ]]; then
+        error "$list_name line $number: $name has no command"
+    elif [[ -n ${listed[$name]+x} ]]; then
+        error "$list_name line $number: $name is listed twice"
+    else
+        listed[$name]=1
+        names+=("$name")
+        commands+=("$command")
+    fi
+done < "$list"
+if [[ ${#names[@]} -eq 0 ]]; then
+    error "$list_name holds no test"
+fi
+
+# Read the misses: a name, then the fixed string its failure must print, with the reason in comments above
+declare -A messages=()
+declare -A reasons=()
+reason=
+number=0
+while IFS= read -r line || [[ -n $line ]]; do
+    number=$((number + 1))
+    if [[ $line =~ ^[[:space:]]*$ ]]; then
+        reason=
+        continue
+    elif [[ $line =~ ^[[:space:]]*#[[:space:]]*(.*)$ ]]; then
+        reason="${reason:+$reason }${BASH_REMATCH[1]}"
+        continue
+    fi
+    read -r name message <<< "$line"
+    if [[ -z ${listed[$name]+x} ]]; then
+        error "$missing_name line $number: $name is not a test of $list_name"
+    elif [[ -z $message ]]; then
+        error "$missing_name line $number: $name has no message"
+    elif [[ -n ${messages[$name]+x} ]]; then
+        error "$missing_name line $number: $name is listed twice"
+    else
+        messages[$name]=$message
+        reasons[$name]=${reason:-no reason given}
+    fi
+    reason=
+done < "$missing"
+
+# Run every test with its log in build/log
 mkdir -p build/log
 passed=0
 failed=0
 missed=0
-for ((i = 0; i < ${#tests[@]}; i += 2)); do
-    name=${tests[i]}
-    command=${tests[i + 1]}
+for i in "${!names[@]}"; do
+    name=${names[i]}
+    command=${commands[i]}
     log=build/log/test.$name.log
     echo "== $name: $command"
-    if $command > "$log" 2>&1; then
+    bash -c "$command" > "$log" 2>&1 < /dev/null
+    status=$?
+
+    # Sort the outcome: a pass, a listed miss with its own message, or a failure
+    if [[ $status -eq 0 ]]; then
         echo "   pass"
         passed=$((passed + 1))
-        if [[ -n ${misses[$name]+x} ]]; then
-            echo "   note: $name is listed in tests/misses but passed; remove its row"
+        if [[ -n ${messages[$name]+x} ]]; then
+            echo "   note: $name is listed in $missing_name but passed; remove its row"
         fi
-    elif [[ -n ${misses[$name]+x} ]]; then
-        echo "   listed miss: ${misses[$name]}"
-        tail -n 5 "$log" | sed 's/^/   | /'
-        missed=$((missed + 1))
+        continue
+    fi
+    if [[ $status -eq 126 || $status -eq 127 ]]; then
+        cause="status $status, the command could not start"
     else
-        echo "   FAIL (log: $log)"
+        cause="status $status"
+    fi
+    if [[ -n ${messages[$name]+x} && $status -ne 126 && $status -ne 127 ]] &&
+        grep -qF -- "${messages[$name]}" "$log"; then
+        echo "   listed miss: ${reasons[$name]}"
+        grep -F -m 1 -- "${messages[$name]}" "$log" | sed 's/^/   | /'
+        missed=$((missed + 1))
+    elif [[ -n ${messages[$name]+x} ]]; then
+        echo "   FAIL ($cause, log: $log)"
+        echo "   $name is listed in $missing_name but failed without its message: ${messages[$name]}"
+        tail -n 20 "$log" | sed 's/^/   | /'
+        failed=$((failed + 1))
+    else
+        echo "   FAIL ($cause, log: $log)"
         tail -n 20 "$log" | sed 's/^/   | /'
         failed=$((failed + 1))
     fi
 done
 
 echo "listed misses: $missed"
+if [[ $errors -gt 0 ]]; then
+    echo "errors in $list_name or $missing_name: $errors (listed above)"
+fi
 echo "$passed passed, $failed failed"
-[[ $failed -eq 0 ]]
+[[ $failed -eq 0 && $errors -eq 0 ]]

@@ -10,14 +10,57 @@ trap 'rm -rf "$work"' EXIT
 pass() { echo "$test_name: ok: $*"; passed=$((passed + 1)); }
 fail() { echo "$test_name: FAIL: $*"; failures=$((failures + 1)); }
 
-# Check that a build folder holds no file at all
-check_no_files() {
-    local label=$1 build=$2 left
-    left=$(find "$build" -type f -print 2> /dev/null | tr '\n' ' ')
-    if [[ -z ${left// /} ]]; then
-        pass "$label leaves no file in its build folder"
+# Give the stale files planted for one cell, one in each folder that ocstrip writes
+stale_files() {
+    echo "mag/$1.mag gds/$1.gds lef/$1.lef report/$1.order tmp/ocstrip.$1/$1.mag"
+}
+
+# Plant stale views of a cell, and of a second cell named CELL_kept that a failed run must not touch
+plant_views() {
+    local cell=$1 build=$2 name file
+    for name in "$cell" "${cell}_kept"; do
+        for file in $(stale_files "$name"); do
+            mkdir -p "$(dirname "$build/$file")"
+            echo "stale view of $name" > "$build/$file"
+        done
+    done
+    echo "$test_name: planted stale views of $cell and ${cell}_kept in $build"
+}
+
+# Check that a failed run dropped the cell's stale views, kept the other cell's and wrote nothing else
+check_dropped() {
+    local label=$1 cell=$2 build=$3 kept=${2}_kept file survived= removed= left=
+    for file in $(stale_files "$cell") tmp/ocstrip.$cell; do
+        if [[ -e $build/$file ]]; then
+            survived+=" $file"
+        fi
+    done
+    if [[ -z $survived ]]; then
+        pass "$label drops every stale view of $cell"
     else
-        fail "$label leaves $left"
+        fail "$label leaves the stale$survived"
+    fi
+
+    for file in $(stale_files "$kept"); do
+        if [[ ! -s $build/$file ]]; then
+            removed+=" $file"
+        fi
+    done
+    if [[ -z $removed ]]; then
+        pass "$label keeps the views of $kept"
+    else
+        fail "$label removes$removed of another cell"
+    fi
+
+    while IFS= read -r file; do
+        if [[ " $(stale_files "$cell") $(stale_files "$kept") " != *" $file "* ]]; then
+            left+=" $file"
+        fi
+    done < <(cd "$build" && find . -type f -printf '%P\n')
+    if [[ -z $left ]]; then
+        pass "$label writes no other file in its build folder"
+    else
+        fail "$label leaves$left"
     fi
 }
 

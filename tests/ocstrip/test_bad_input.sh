@@ -19,9 +19,10 @@ run_case() {
     sed 's/^/    /' "$work/$label/stdout" "$work/$label/stderr"
 }
 
-# Check one faulty netlist: its status, its message and an empty build folder
+# Check one faulty netlist: its status, its message, and that no view of the cell outlives it
 check_fault() {
     local name=$1 stage=$2 detail=$3 netlist=${4:-} label=${5:-$1}
+    plant_views "$name" "$work/$label/build"
     run_case "$name" "$netlist" "$label"
     if [[ $status -ne 0 ]]; then
         pass "$label exits with status $status"
@@ -33,7 +34,7 @@ check_fault() {
     else
         fail "$label message is not 'ocstrip: $name: $stage: ...$detail'"
     fi
-    check_no_files "$label" "$build"
+    check_dropped "$label" "$name" "$build"
 }
 
 # Check that a fold fault counts more fingers than the limit, and at least minimum for its device

@@ -23,6 +23,7 @@ gone() { ! kill -0 "$1" 2> /dev/null; }
 # Stop run.sh while Magic orders the worst netlist
 cell=worst_fingers
 build=$work/stopped
+plant_views $cell "$build"
 echo "test_run_script: starting $cell and stopping run.sh once Magic runs"
 "$root/ocstrip/run.sh" "$cell" "$root/tests/cases/limits/$cell.spice" "$build" > "$work/stdout" 2> "$work/stderr" &
 runner=$!
@@ -52,7 +53,7 @@ if poll 400 magic_child; then
     else
         fail "no 'ocstrip: $cell: start: stopped by a signal' message"
     fi
-    check_no_files "the stopped $cell" "$build"
+    check_dropped "the stopped $cell" $cell "$build"
 else
     fail "Magic did not start under run.sh"
     kill -TERM "$runner" 2> /dev/null

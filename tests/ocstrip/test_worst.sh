@@ -8,9 +8,19 @@ source "$(dirname "${BASH_SOURCE[0]}")/checks.sh"
 cases=$root/tests/cases/limits
 cell=worst_fingers
 
+# Stop unless the Python that make chose is set and runs
+if [[ -z ${PYTHON:-} ]]; then
+    echo "test_worst: PYTHON is not set; run the tests through make, or set PYTHON" >&2
+    exit 1
+fi
+if ! $PYTHON -c pass; then
+    echo "test_worst: PYTHON ($PYTHON) does not run" >&2
+    exit 1
+fi
+
 # Compare the committed netlist with its generator
-echo "test_worst: regenerating $cell.spice"
-if python3 "$cases/$cell.py" > "$work/$cell.spice" && cmp -s "$work/$cell.spice" "$cases/$cell.spice"; then
+echo "test_worst: regenerating $cell.spice with $PYTHON"
+if $PYTHON "$cases/$cell.py" > "$work/$cell.spice" && cmp -s "$work/$cell.spice" "$cases/$cell.spice"; then
     pass "$cell.spice is what $cell.py writes"
 else
     fail "$cell.spice differs from what $cell.py writes"
@@ -37,15 +47,20 @@ else
     fail "$cell is not $limit fingers in as many columns: $counts"
 fi
 
-# Draw it: a layout or a routing error are both an end, anything else is a fault
+# Draw it over stale views: it must stop at the bound of grid visits and keep no view
+bound="ocstrip: $cell: route: routing stopped at the limit of 2000000 grid visits"
+plant_views $cell "$work/build"
 draw_case $cell "$cases/$cell.spice" "$work/build"
-if [[ $status -eq 0 ]]; then
-    check_views $cell "$build"
-elif [[ $status -eq 1 ]] && grep -q "^ocstrip: $cell: route: routing " "$work/stderr"; then
-    pass "$cell ends with a routing error that names the cell and the stage"
-    check_no_files $cell "$build"
+if [[ $status -eq 1 ]]; then
+    pass "$cell ends with status 1"
 else
-    fail "$cell ended with status $status and no routing error"
+    fail "$cell ends with status $status, not 1"
 fi
+if grep -q "^$bound" "$work/stderr"; then
+    pass "$cell stops with '$bound'"
+else
+    fail "$cell does not stop with '$bound'"
+fi
+check_dropped $cell $cell "$build"
 
 finish

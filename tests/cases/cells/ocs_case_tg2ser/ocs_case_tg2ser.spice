@@ -1,5 +1,5 @@
 ** two transmission gates in series, every node but M a pin: the unequal fingers share M, so the
-** order of 0 breaks in 5 sites is the only one kept, and it routes neither unsplit nor split
+** two mirror orders of 0 breaks in 5 sites are kept, and neither routes unsplit nor split
 .subckt ocs_case_tg2ser A S SN X VDD VSS
 *.PININFO A:I S:I SN:I X:O VDD:B VSS:B
 MP1 M SN A VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1

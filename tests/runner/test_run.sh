@@ -1,0 +1,170 @@
+#!/bin/bash
+# Test runner checks
+
+set -uo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+passed=0
+failures=0
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+pass() { echo "test_run: ok: $*"; passed=$((passed + 1)); }
+fail() { echo "test_run: FAIL: $*"; failures=$((failures + 1)); }
+
+if [[ -z ${PYTHON:-} ]]; then
+    echo "test_run: PYTHON is not set; run the tests through make, or set PYTHON" >&2
+    exit 1
+fi
+
+# Run a copy of the runner, so that its logs stay in the scratch folder
+mkdir -p "$work/tests"
+cp "$root/tests/run.sh" "$work/tests/run.sh"
+
+# Run the runner on one case's list and misses, keeping its status and output
+run_case() {
+    local label=$1 list=$2 misses=$3
+    shift 3
+    mkdir -p "$work/$label"
+    printf '%s\n' "$list" > "$work/$label/list"
+    printf '%s\n' "$misses" > "$work/$label/misses"
+    echo "test_run: running the runner on case $label"
+    (cd "$work/$label" && "$@" bash "$work/tests/run.sh" list misses) > "$work/$label/output" 2>&1
+    status=$?
+    output=$work/$label/output
+    sed 's/^/    /' "$output"
+}
+
+# Check the runner's status for the current case
+expect_status() {
+    local label=$1 expected=$2
+    if [[ $status -eq $expected ]]; then
+        pass "$label: the runner exits with status $expected"
+    else
+        fail "$label: the runner exits with status $status, not $expected"
+    fi
+}
+
+# Check that the runner's output holds a line, or does not
+expect_output() {
+    local label=$1 text=$2
+    if grep -qF -- "$text" "$output"; then
+        pass "$label: the output holds '$text'"
+    else
+        fail "$label: the output lacks '$text'"
+    fi
+}
+reject_output() {
+    local label=$1 text=$2
+    if grep -qF -- "$text" "$output"; then
+        fail "$label: the output holds '$text'"
+    else
+        pass "$label: the output does not hold '$text'"
+    fi
+}
+
+# Count a listed test that fails with its own message as a listed miss
+run_case own_message \
+    "plain   bash -c 'echo plain test; exit 0'
+bounded bash -c 'echo ocstrip: fake: route: routing stopped at the limit of 7 grid visits; exit 1'" \
+    "# fake reaches the visit limit
+bounded ocstrip: fake: route: routing stopped at the limit of 7 grid visits" \
+    env
+expect_status own_message 0
+expect_output own_message "listed miss: fake reaches the visit limit"
+expect_output own_message "   | ocstrip: fake: route: routing stopped at the limit of 7 grid visits"
+expect_output own_message "listed misses: 1"
+expect_output own_message "1 passed, 0 failed"
+
+# Count a listed test that fails with another message as a failure
+run_case other_message \
+    "bounded bash -c 'echo ocstrip: fake: start: cannot read the kit magicrc; exit 1'" \
+    "# fake reaches the visit limit
+bounded ocstrip: fake: route: routing stopped at the limit of 7 grid visits" \
+    env
+expect_status other_message 1
+expect_output other_message "bounded is listed in misses but failed without its message"
+expect_output other_message "   | ocstrip: fake: start: cannot read the kit magicrc"
+expect_output other_message "listed misses: 0"
+expect_output other_message "0 passed, 1 failed"
+
+# Count a listed test that cannot start as a failure, even when its log holds the message
+printf 'echo never runs\n' > "$work/not_executable.sh"
+chmod 644 "$work/not_executable.sh"
+run_case cannot_start \
+    "missing    no_such_command_for_the_runner
+unreadable $work/not_executable.sh" \
+    "# fake commands that do not start
+missing    command not found
+unreadable Permission denied" \
+    env
+expect_status cannot_start 1
+expect_output cannot_start "FAIL (status 127, the command could not start"
+expect_output cannot_start "FAIL (status 126, the command could not start"
+expect_output cannot_start "missing is listed in misses but failed without its message"
+expect_output cannot_start "unreadable is listed in misses but failed without its message"
+reject_output cannot_start "listed miss:"
+expect_output cannot_start "0 passed, 2 failed"
+
+# Count a listed test that passes as a pass, with a note to remove its row
+run_case listed_pass \
+    "fixed bash -c 'echo routing done; exit 0'" \
+    "# fake was not routed
+fixed routing stopped" \
+    env
+expect_status listed_pass 0
+expect_output listed_pass "note: fixed is listed in misses but passed; remove its row"
+expect_output listed_pass "1 passed, 0 failed"
+
+# Count a test that is not listed and fails as a failure
+run_case unlisted_failure \
+    "broken bash -c 'echo broken; exit 3'" \
+    "# no test fails now" \
+    env
+expect_status unlisted_failure 1
+expect_output unlisted_failure "FAIL (status 3, log: build/log/test.broken.log)"
+expect_output unlisted_failure "0 passed, 1 failed"
+
+# Fail on a misses row that names no test of the list
+run_case unknown_row \
+    "plain bash -c 'exit 0'" \
+    "# a test that was removed
+gone some message" \
+    env
+expect_status unknown_row 1
+expect_output unknown_row "ERROR: misses line 2: gone is not a test of list"
+expect_output unknown_row "1 passed, 0 failed"
+
+# Fail on a misses row that has no message, even when its test passes
+run_case empty_row \
+    "bounded bash -c 'echo routing done; exit 0'" \
+    "# fake reaches the visit limit
+bounded   " \
+    env
+expect_status empty_row 1
+expect_output empty_row "ERROR: misses line 2: bounded has no message"
+expect_output empty_row "1 passed, 0 failed"
+
+# Stop when PYTHON is unset, or does not run
+run_case no_python "plain bash -c 'exit 0'" "" env -u PYTHON
+expect_status no_python 1
+expect_output no_python "PYTHON is not set"
+reject_output no_python "== plain"
+run_case bad_python "plain bash -c 'exit 0'" "" env PYTHON=/nonexistent/python3
+expect_status bad_python 1
+expect_output bad_python "PYTHON (/nonexistent/python3) does not run"
+reject_output bad_python "== plain"
+
+# Print the Python and its klayout, and pass PYTHON on to the tests
+run_case python_line "which bash -c 'echo \$PYTHON > which.txt'" "" env
+expect_status python_line 0
+expect_output python_line "python: $PYTHON ("
+expect_output python_line ", klayout "
+if [[ $(cat "$work/which.txt" 2> /dev/null) == "$PYTHON" ]]; then
+    pass "python_line: the test sees PYTHON=$PYTHON"
+else
+    fail "python_line: the test does not see PYTHON=$PYTHON"
+fi
+
+echo "test_run: $passed passed, $failures failed"
+[[ $failures -eq 0 ]]

@@ -9,7 +9,9 @@ On a machine with the tools below, these two commands are the whole set-up:
     make          # netlists, layouts, LEF and Verilog of every cell, under build/
     make test     # the project's tests, drc and lvs of the test cells, then signoff run signoff/ocstrip.toml
 
-`make test` fails when any test or either sign-off run fails. The test cells in tests/cases/cells/ are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. `make views` copies the built views into cells/NAME/, where they are committed.
+`make test` fails when any test or either sign-off run fails. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only. `make views` copies the built views into cells/NAME/, where they are committed.
+
+Every target runs one Python, `$PYTHON_EXE` where it is set and python3 otherwise, and it must carry the klayout module (0.30.8 and 0.30.12 are both run). Set `PYTHON=...` on the make command line to choose another. Every target also sets PDK=ihp-sg13g2 for the programs it starts, because the kit's ngspice and Magic set-up read PDK and the shell may name another kit.
 
 The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`:
 
@@ -18,8 +20,9 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/i
 | `signoff` | sign-off of every cell: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt |
 | Magic 8.3 | the synthesiser, GDS and LEF output |
 | xschem 3.4 | netlists from the schematics |
-| ngspice | benches in tests/ |
-| Python 3 with the klayout module | the rule table and the row template tests |
+| ngspice | the bench in benches/, run by `signoff` |
+| Python 3 with the klayout module | the rule table, the row template and ladder tests |
+| pgrep (procps) | the test of ocstrip/run.sh under a signal |
 | tclsh 8.6, Icarus Verilog | unit tests and the Verilog check |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ocstrip.toml` means the library is signed off. While rows stand in signoff/pending, the last line is `SIGNOFF OPEN`, and no release is cut. The `roadmap:` rows of that file list every cell, view, study item and fault of the plan that is not built yet.
@@ -58,14 +61,22 @@ Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the k
 
 A cell may fold into at most 96 fingers. The largest cells the project plans are 4-2 compressors of about 64 transistors, and the largest netlist of sg13g2_stdcell (sdfrbp_2) folds into 50 fingers, so the limit only stops a slip such as `w=200u` for 2.00u, or a width without a unit, which SPICE reads as metres. The count is made before any finger is built, and a hierarchy that flattens to more devices than the limit is refused before it is expanded.
 
-Every search is bounded by a count, so that no netlist can keep Magic busy without end:
+Every search is bounded by a count, so that no netlist can keep Magic busy without end and the same netlist always gives the same layout:
 
 | Search | Bound |
 |---|---|
-| ordering | 48 Euler tries from seed 4242 and the netlist's own order, each improved for at most 24 sweeps, sharing 300,000 column scores equally with at most 60,000 a run; the tries run twice, without and with new pairings |
-| routing | 30 negotiation passes a placement (10 without progress end it), 8 orders, each in two finger placements, until half of the visits are spent, then up to 16 splits in 6 rounds on each of two closest placements, and 2,000,000 grid visits for the whole cell |
+| improvement runs | 49 in each of two sets, first without and then with new pairings, each set starting from the netlist's own order and 48 Euler tries from seed 4242 |
+| sweeps | 24 a run |
+| column scores | 300,000 for each set, shared equally as 6,122 a run, so a cell scores at most 599,956 |
+| kept orders | 8 |
+| negotiation passes | 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes |
+| unsplit placements | each kept order near and then far, and a placement after the first is started only while at most 1,000,000 grid visits have been spent |
+| split placements | at most 2, each split in up to 6 rounds and at most 16 times |
+| grid visits | 2,000,000 for the whole cell |
 
-A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops at the routing bound with an error. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
+A run checks its share before it scores an order and stops when that order's columns would take it past 6,122, so it never scores more. A share smaller than the finger limit is refused, because the starting order of a run must fit in it.
+
+A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops with status 1 and `ocstrip: worst_fingers: route: routing stopped at the limit of 2000000 grid visits`, and tests/ocstrip/test_worst.sh asserts that message. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
 
 ### Refused netlists
 
@@ -92,7 +103,9 @@ The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORK
 
     drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.44 over clean cells, break count the plan's on all 63 drawn, wall time 385 s
 
-Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. Before fingers of unequal width shared diffusion and before split-gate columns, the run of the same day (sources fc8d457035a7) had the same 63 cells clean with a median ratio of 1.60 and widths that add to 1020 sites; these add to 914, and no cell is wider. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where only the order without split columns routed. Of the 63 clean cells, 45 have no break and no added site, and their median ratio is 1.40: the contacted pitch of 0.96 um on the site grid sets their width.
+Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. Before fingers of unequal width shared diffusion and before split-gate columns, the run of the same day (sources fc8d457035a7) had the same 63 cells clean with a median ratio of 1.60 and widths that add to 1020 sites; these add to 914, and no cell is wider. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where only the order without split columns routed. Of the 63 clean cells, 45 have no break and no added site, and their median ratio is 1.40.
+
+The ratio to the kit's hand layouts is a figure, not a bound, because the plan's pitch model cannot reach the kit's widths. Poly lines sit on the 0.48 um site grid, so a contacted node costs two sites (0.96 um), where the kit's hand cells place gates 0.51 um apart across a contact. The bound is the least width of the pitch model itself (1, 2 or 3 sites a boundary), found by the same exact search over pairings, orders and orientations as the break count. It stands open in signoff/pending (benchmark:ladder_width_floor) until the exact peer computes it.
 
 ## Sign-off
 
