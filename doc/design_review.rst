@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, and a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30, and a second review of the project as it ran (main at b7f06d8) added V1 to V8. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
 
 Summary
 -------
@@ -165,6 +165,46 @@ Summary
      - minor
      - open
      - the closing note of the cell width work names rv_tg2ser2, rv_mux2to and rv_tgpar
+   * - V1
+     - CI fails under the system python3, whose klayout module is 0.30.8
+     - blocks CI
+     - fixed
+     - tests/tech/test_template.py under both Pythons, and .ci/run on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and no PYTHON_EXE
+   * - V2
+     - A listed miss hides any failure of its test
+     - hides a fault
+     - fixed
+     - tests/runner/test_run.sh
+   * - V3
+     - The checks that a failed run leaves nothing in build/ cannot fail
+     - hides a fault
+     - fixed
+     - tests/ocstrip/test_bad_input.sh, test_run_script.sh and test_worst.sh, with stale views planted first
+   * - V4
+     - Tests repeat the rebuilt and spec checks of ``signoff``
+     - two judges of one figure
+     - fixed
+     - ``signoff`` rebuilt and the spec row mux_driver_shift; cells-found in tests/views/test_verilog.tcl
+   * - V5
+     - Bounds of the searches have no test one step past them
+     - hides a fault
+     - fixed
+     - tests/ocstrip/test_bounds.tcl
+   * - V6
+     - Stale or untrue statements in the documents and lists
+     - minor
+     - fixed
+     - the statements named below, each with its run
+   * - V7
+     - Two width rows ask for what the pitch model rules out
+     - wrong bar
+     - replaced
+     - benchmark:ladder_width_floor in signoff/pending, open until the exact peer computes the floor
+   * - V8
+     - No Makefile target sets PDK for the kit's set-up
+     - wrong kit read
+     - fixed
+     - .ci/run with PDK=sky130A in its environment
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -308,6 +348,35 @@ R29 Two transmission gates in series
 R30 Wider small cells
    rv_tg2ser2 (6 to 7 sites) and rv_mux2to (16 to 17) now take an order of fewer breaks that routes only with an added site, which costs more than the breaks saved, and rv_tgpar (7 to 8) routes the best order without split columns, kept second, before narrower split orders that also route. No cell of the ladder is wider than before. Open.
 
+Second review of the project
+----------------------------
+
+Each finding below was run or read on main at b7f06d8.
+
+V1 System Python
+   tests/tech/test_template.py indexed a deep region (``boundary[0]``), which klayout 0.30.8 refuses, so all 45 subtests failed under the system python3. The test now iterates the region's polygons. The Makefile chooses one Python for every target, ``$PYTHON_EXE`` where set and python3 otherwise, and exports it as PYTHON, tests/run.sh stops when PYTHON is unset, and .ci/run checks that Python's klayout module. .ci/run installs procps for pgrep, which tests/ocstrip/test_run_script.sh runs, and no longer installs rsync, which nothing runs.
+
+V2 Listed misses
+   tests/run.sh counted any failure of a listed test as its miss, so test_fa56 with PDK_ROOT unset was printed as the routing miss. tests/misses now gives for each listed test a fixed string that its log must hold. A listed test that fails without it, or cannot start, fails the run, and a row that names no test or gives no string is an error. The test list moved to tests/list so that tests/runner/test_run.sh can run tests/run.sh on lists of its own: a listed test failing with its own message, with another message, with a command that cannot start, and passing.
+
+V3 Clean-up checks
+   No test put an old view of the cell into the build folder, so with both clean-ups removed test_bad_input.sh still passed. tests/ocstrip/checks.sh now plants a stale view of the cell in every folder that ocstrip writes, and one of another cell, before each run that must fail, and checks that the cell's views are gone and the other cell's are kept. With both clean-ups removed in a scratch copy, test_bad_input.sh failed 21 of its 112 checks, one for each refused netlist. test_worst.sh now asserts the routing error at 2,000,000 grid visits, where before a layout also passed.
+
+V4 Second judges
+   The committed-against-rebuilt comparisons of tests/views/test_netlist.sh and tests/views/test_verilog.tcl, and tests/cells/test_mux_driver.sh with its own copy of the driver deck, were removed, because ``signoff`` rebuilt and the spec row mux_driver_shift judge the same things. tests/views/test_verilog.tcl fails when it finds no cell.
+
+V5 Search bounds
+   Passes, stall, split rounds, kept orders, the column-score share and the half-of-visits cut-off could each be changed by one step with every test passing, and a run could score past its share, because the share was checked after scoring. order::improve now checks it before each score, order::run refuses a share below the finger limit, and the 60,000 cap, which could never apply, is gone. tests/ocstrip/test_bounds.tcl holds each bound at its last value and one step past it, the 16 splits, 24 sweeps and 2,000,000 visits as well, and the best plain order kept second in both list orders. Each constant changed by one step in a scratch copy failed at least one of its tests. The shipped cells and the kept orders of ocs_case_fa28 did not change.
+
+V6 Statements
+   R2's row said that each shipped cell has a break, R6 gave ocs_mux2t_1 15 sites and a roadmap row that no longer exists, S1 gave driver shifts with no run named, signoff/pending gave a CI time with no run named, tests/misses and ocs_case_tg2ser.spice spoke of one kept order where two mirror orders are kept, and the README said that ``make cases`` draws every cell of tests/cases/cells. Each is corrected where it stands.
+
+V7 Width rows
+   benchmark:ladder_median_ratio (1.30) and width:ocs_mux2t_1 (12 sites) asked for widths that poly on the 0.48 um site grid cannot reach, because a contacted node costs two sites where the kit's hand cells use 0.51 um. They are replaced by benchmark:ladder_width_floor: every kit netlist that the exact peer solves must be drawn at or below the least width of the pitch model, computed by the same search over pairings, orders and orientations as the break count. The row stays open until peer/breaks.py computes the floor. The ratio to the kit's hand layouts stays a figure in reports/ladder.csv and the README.
+
+V8 PDK
+   The shell's PDK names another kit, and no target set it, so ngspice or the kit's Magic set-up started by make would read that kit's paths. The Makefile exports PDK=ihp-sg13g2 to every recipe.
+
 Findings of this project's own runs
 -----------------------------------
 
@@ -321,7 +390,7 @@ Cases of the second reading
 ---------------------------
 
 S1 Transmission-gate data pins
-   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only, and tests/cells/test_input_gates.tcl holds every cell to that rule. The [[spec]] row mux_driver_shift of signoff/ocstrip.toml runs benches/mux_driver.sp on the extracted cell at both corners, with A0 at 0, A1 at 1, a 100 ps ramp on S and 5 fF on X, and bounds the change of the S-to-X delay between an ideal source and 4 kohm on A1 at 2 ps. ``signoff run signoff/ocstrip.toml`` in ``make test`` of a clean clone of main at b7f06d8 (2026-12-20) gave 0.384 ps typical and 0.703 ps slow. The row is the only judge of this figure, and the project keeps no second copy of the deck. The change of a data pin's capacitance with S was not simulated.
+   The plan's ocs_mux2t_1 fed its data pins straight into the transmission gates, so the S-to-X delay hung on the data pin's driver, which an ideal-source characterisation leaves out, and a data pin's capacitance changed with S. The cell now buffers each data pin with an inverter and drives X from a single inverter, so every input pin drives gates only, and tests/cells/test_input_gates.tcl holds every cell to that rule. The [[spec]] row mux_driver_shift of signoff/ocstrip.toml runs benches/mux_driver.sp on the extracted cell at both corners, with A0 at 0, A1 at 1, a 100 ps ramp on S and 5 fF on X, and bounds the change of the S-to-X delay between an ideal source and 4 kohm on A1 at 2 ps. ``signoff run signoff/ocstrip.toml`` in ``make test`` of .ci/run on a clean clone of main at df1fd43 (2026-12-20) gave 0.384 ps typical and 0.703 ps slow. The row is the only judge of this figure, and the project keeps no second copy of the deck. The change of a data pin's capacitance with S was not simulated.
 
 S2 Side-state screening
    Screening at one interior grid point can drop a state that is slowest at a grid corner, because the switching threshold of its path shifts the delay with slew, and load can reverse the order too. The slowest delay and the slowest output transition need not come from the same state. The characteriser will screen every state at the four grid corners and at the interior point, for delay and for transition separately, and carry each state that is slowest or within 2% at any of them.

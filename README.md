@@ -11,7 +11,7 @@ On a machine with the tools below, these two commands are the whole set-up:
 
 `make test` fails when any test or either sign-off run fails. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only. `make views` copies the built views into cells/NAME/, where they are committed.
 
-Every target runs one Python, `$PYTHON_EXE` where it is set and python3 otherwise, and it must carry the klayout module (0.30.8 and 0.30.12 are both run). Set `PYTHON=...` on the make command line to choose another. Every target also sets PDK=ihp-sg13g2 for the programs it starts, because the kit's ngspice and Magic set-up read PDK and the shell may name another kit.
+Every target runs one Python, `$PYTHON_EXE` where it is set and python3 otherwise, and it must carry the klayout module. The tests pass with the system python3 (klayout 0.30.8) and with `$PYTHON_EXE` (klayout 0.30.12). Set `PYTHON=...` on the make command line to choose another. Every target also sets PDK=ihp-sg13g2 for the programs it starts, because the kit's ngspice and Magic set-up read PDK and the shell may name another kit.
 
 The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`:
 
