@@ -1,4 +1,4 @@
-# Shared checks of the ocstrip shell tests
+# Shared checks of the shell tests
 # Set test_name before sourcing; this sets root, work, pass, fail and finish
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)

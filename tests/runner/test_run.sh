@@ -3,14 +3,8 @@
 
 set -uo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-passed=0
-failures=0
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-
-pass() { echo "test_run: ok: $*"; passed=$((passed + 1)); }
-fail() { echo "test_run: FAIL: $*"; failures=$((failures + 1)); }
+test_name=test_run
+source "$(dirname "${BASH_SOURCE[0]}")/../ocstrip/checks.sh"
 
 if [[ -z ${PYTHON:-} ]]; then
     echo "test_run: PYTHON is not set; run the tests through make, or set PYTHON" >&2
@@ -166,5 +160,4 @@ else
     fail "python_line: the test does not see PYTHON=$PYTHON"
 fi
 
-echo "test_run: $passed passed, $failures failed"
-[[ $failures -eq 0 ]]
+finish
