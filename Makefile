@@ -14,6 +14,11 @@ export PDK := ihp-sg13g2
 # test cells of the diffusion bands and of big-cell routing, drawn under build/cases and never shipped
 CASES := ocs_case_n108 ocs_case_n200 ocs_case_full ocs_case_fa28 ocs_case_inv2w ocs_case_notch ocs_case_tg190 ocs_case_tg194
 
+# test cells netlisted from a hierarchical schematic under build/cases/netlist; the even 4-2
+# compressor is not routed yet, so tests/ocstrip/test_cmp42e.sh draws it as a listed miss and
+# its layout is not among the cases
+SCHEMATIC_CASES := ocs_case_cmp42e
+
 OCSTRIP_SOURCES := $(wildcard ocstrip/*.tcl) ocstrip/run.sh tech/rules.tcl tech/template.tcl
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
@@ -39,9 +44,18 @@ $(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym views/netlist.sh
 $(BUILD)/mag/%.mag: $(BUILD)/netlist/%.spice $(OCSTRIP_SOURCES)
 	ocstrip/run.sh $* $< $(BUILD)
 
-cases: $(CASE_LAYOUTS)
+cases: $(CASE_LAYOUTS) $(SCHEMATIC_CASES:%=$(BUILD)/cases/netlist/%.spice)
 
 $(BUILD)/cases/mag/%.mag: tests/cases/cells/$$*/$$*.spice $(OCSTRIP_SOURCES)
+	ocstrip/run.sh $* $< $(BUILD)/cases
+
+# The schematic instantiates the shipped cells' symbols, so any cell schematic or symbol is a source
+$(SCHEMATIC_CASES:%=$(BUILD)/cases/netlist/%.spice): $(BUILD)/cases/netlist/%.spice: \
+        $$(wildcard tests/cases/cells/$$*/*.sch tests/cases/cells/$$*/*.sym cells/*/*.sch cells/*/*.sym) views/netlist.sh
+	@mkdir -p $(@D)
+	views/netlist.sh $* $(@D) tests/cases/cells/$*
+
+$(SCHEMATIC_CASES:%=$(BUILD)/cases/mag/%.mag): $(BUILD)/cases/mag/%.mag: $(BUILD)/cases/netlist/%.spice $(OCSTRIP_SOURCES)
 	ocstrip/run.sh $* $< $(BUILD)/cases
 
 $(BUILD)/verilog/%.v: cells/$$*/$$*.tcl views/verilog.tcl
@@ -68,6 +82,7 @@ signoff: all
 test: all cases
 	status=0; bash tests/run.sh || status=1; \
 	signoff run signoff/cases.toml --only drc,lvs || status=1; \
+	signoff run signoff/cases_logic.toml --only logic || status=1; \
 	signoff run signoff/ocstrip.toml || status=1; \
 	exit $$status
 

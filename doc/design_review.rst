@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30, and a second review of the project as it ran (main at b7f06d8) added V1 to V8. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30, a second review of the project as it ran (main at b7f06d8) added V1 to V8, the plan's third round, on large cells, added L1 to L5, and a review of the stage ordering that carries out L3 to L5 added W1 to W10. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
 
 Summary
 -------
@@ -205,6 +205,81 @@ Summary
      - wrong kit read
      - fixed
      - .ci/run with PDK=sky130A in its environment
+   * - L1
+     - Poly channels along the rails cannot pass full-band fingers
+     - breaks a figure
+     - open
+     - the rail-channel work that follows the stage ordering
+   * - L2
+     - A pin on the net's own track wire blocks six nodes, not fewer
+     - blocks sign-off if missed
+     - open
+     - the crossing-count work that follows the stage ordering; pins stay the 2 by 2 block
+   * - L3
+     - Overflow first needs a second search, and breaks still rank before width
+     - breaks a figure
+     - fixed
+     - second.sites_first, second.overflow_first and second.searches in tests/ocstrip/test_stages.tcl, order.alternate and order.best_plain_alternating in tests/ocstrip/test_bounds.tcl
+   * - L4
+     - dfrbp_1's 60 s are spent in ordering before routing starts
+     - breaks a figure
+     - fixed in part
+     - order.share, order.share_floor and order.share_all_runs in tests/ocstrip/test_bounds.tcl, count.one_stage in test_stages.tcl; the 60 s figure is open (benchmark:dfrbp_1_time)
+   * - L5
+     - The improvement runs never reach block edges in the middle of a row
+     - breaks a requirement
+     - fixed
+     - window.mid_row_edge, window.whole_row_reach, window.count, window.last_edges and window.pairs in tests/ocstrip/test_stages.tcl
+   * - W1
+     - An instance with tied inputs listed first crashes the ordering
+     - breaks a requirement
+     - fixed
+     - stages.tied_instance and stages.mapped_empty in tests/ocstrip/test_stages.tcl
+   * - W2
+     - Windowed moves at their real count do not reach the middle or right stage edges
+     - breaks a requirement
+     - fixed
+     - window.last_edges and window.count in tests/ocstrip/test_stages.tcl
+   * - W3
+     - The best order without new pairings drops to third when the rankings alternate
+     - wrong statement
+     - fixed
+     - order.best_plain_alternating in tests/ocstrip/test_bounds.tcl
+   * - W4
+     - The new tests pass with major faults of the stage ordering in place
+     - blocks sign-off if missed
+     - fixed in part
+     - the tests named under W4 below; four of the ten planted faults are still not caught
+   * - W5
+     - "A cell keeps the orders it had" is false when the second search runs
+     - wrong statement
+     - fixed
+     - doc/routing.rst, Stage ordering
+   * - W6
+     - A narrower try that runs out of grid visits throws the routed order away
+     - breaks a requirement
+     - fixed
+     - unsplit.narrower_out_of_visits and unsplit.first_out_of_visits in tests/ocstrip/test_bounds.tcl
+   * - W7
+     - reports/ladder.csv was not written by the sources in the tree
+     - wrong statement
+     - fixed
+     - the ladder run named in the README, on the sources of the commit
+   * - W8
+     - Kept arrangements include mirror images
+     - minor
+     - fixed
+     - arrange.keep in tests/ocstrip/test_stages.tcl
+   * - W9
+     - Windowed moves score their starting order without checking their count
+     - minor
+     - fixed
+     - window.start_count in tests/ocstrip/test_stages.tcl
+   * - W10
+     - A parameter on a subcircuit instance line is dropped without a word
+     - minor
+     - fixed
+     - netlist.error_instance_parameter in tests/ocstrip/test_units.tcl
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -376,6 +451,55 @@ V7 Width rows
 
 V8 PDK
    The shell's PDK names another kit, and no target set it, so ngspice or the kit's Magic set-up started by make would read that kit's paths. The Makefile exports PDK=ihp-sg13g2 to every recipe.
+
+Third round: large cells
+------------------------
+
+The plan's review of its large-cell section found L1 to L5 on main at b7f06d8. The stage ordering carries out L3 to L5. L1 and L2 belong to the work on rail channels, poly wires and the crossing count that follows it.
+
+L3 Overflow first
+   When the best order overflows, a second search ranks crossing overflow, then sites, then breaks (order::ranked and order::compare_by), from the 4 best distinct orders by overflow and the stage arrangements. Put first, its orders made ocs_case_fa28 fail: its orders of overflow 0 (4 breaks, 29 sites) kept shared nodes after 13 splits, while its orders of overflow 1 (2 breaks, 27 sites) route after 7. The kept orders therefore alternate between the two rankings with the main one first, and the adder is drawn in 43 sites after 7 splits, as before. The ranking is tested with (3 breaks, 0, 30 sites) and (4, 0, 28) in both list orders.
+
+L4 Ordering time
+   One count of 769,000 column scores covers every search of a cell: 40,000 for the stage search, 40,000 for the windowed moves, 40,000 for the second search and 649,000 for the improvement runs, whose share stays 6,122 a run, so cells whose runs do not reach their share keep their orders. A cell of one stage runs no stage search. The count does not bring sg13g2_dfrbp_1 within 60 s, and the cell is not routed (benchmark:dfrbp_1_time and benchmark:dfrbp_1_width in signoff/pending).
+
+L5 Block edges
+   Windowed moves pair each of the 3 columns before a stage edge with each of the 3 after it. Each sweep over the edges gives every edge an equal part of what is left of the count, so that the last edges of a 40-column row are reached (W2). The tests place a swap at the middle edge of four stages of five columns, which the windowed moves repair at 1,920 column scores and not at 1,919, where a whole-row run needs 8,140.
+
+Review of the stage ordering
+----------------------------
+
+A review session that had no part in the change read doc/routing.rst, the diff of ocstrip/ and of the tests, the plan's large-cell section and the third round above, and ran tclsh cases against the code. By an error in its brief, it did not have the work order's own text (the figures and the list of tests), so it judged the change against the plan, the review and doc/routing.rst. It ran no Magic drawing, drc or lvs, no time figure, and no full ordering and routing of ocs_case_fa56 or ocs_case_cmp42e. Ten findings came from it, each with a case that it ran.
+
+W1 Tied instance
+   Case: a NAND2 subcircuit whose N stack lists B first, instanced once with both inputs on net A and once on C and D. The tied instance pairs P and N fingers of its inner gates A and B in one column, the mapped order of the other instance cannot hold them, and order::run stopped with ``key "p" not known in dictionary``; with the other instance first it ran. Fix: an instance's kind holds the wiring of its ports, and a mapped order that would leave a column empty is replaced by the instance's own search.
+
+W2 Windowed moves short of the right end
+   Case: the compressor case's best arrangement (38 columns, edges at 6, 12, 26 and 32) with the two columns at edge 32 swapped stayed at 19 breaks after the windowed moves of one order, and a 40-column stub with swaps at 20/21 and 35/36 kept both. The moves spent their count on the first two edges. Fix: only pairs across the edge are tried, each sweep shares what is left equally among the edges, and the window count is 40,000 (10,000 an order). window.last_edges repairs both swaps of the stub at 10,000 and neither at 5,000.
+
+W3 Best plain order third
+   Case: main orders (0 1 3 0) and the plain (1 1 5 0), second-search order (2 0 9 0); the alternation put the plain order third, against doc/routing.rst. Fix: it is moved up to second after the alternation.
+
+W4 Tests that pass with faults
+   Case: ten deliberate changes to a scratch copy (windowed moves never run, the second search ranked by breaks, the alternation reversed, no windowed moves in the second search, arrangements ranked by breaks, 5 arrangements kept, seed runs sorted first, the stage search with new pairings, two-column stages searched, windowed moves ranked by overflow) left both test files passing but one. Added: second.searches (each search's ranking), order.alternate (the alternation and its first order), arrange.overflow_first, arrange.keep (4 kept, no mirror), stages.plain_search (no new pairings, small stages unsearched), window.pairs (the window of 3 on each side). The changes were not run again against the new tests, and "windowed moves never run" and "seed runs sorted first" have no test of their own.
+
+W5 Kept orders statement
+   doc/routing.rst said that a cell keeps the orders it had unless a stage order scores better. On ocs_case_fa28 three of the eight old orders drop out for the second search's. The statement now says so.
+
+W6 Narrower try out of visits
+   Case: a stub where the order of 25 sites routes and the narrower one of 23 reaches the 2,000,000-visit limit; ocs::place_and_route stopped with the visit error. Fix: the routed order is kept.
+
+W7 Ladder report
+   reports/ladder.csv named sources that were not the tree's. The committed report is the one written by the ladder run on the sources of the commit that holds it.
+
+W8 Mirror arrangements
+   Case: the two adders of ocs_case_fa56 gave an arrangement and its reverse among the kept four. Fix: an arrangement is kept only when neither it nor its reverse is kept.
+
+W9 Windowed moves start
+   edge_improve scored its starting order under any count. It now refuses a count smaller than the order's columns, as improve does.
+
+W10 Instance parameters
+   Case: ``x2 ... nd m=2`` flattened to the devices of one instance. The netlist reader now refuses a parameter on an instance line.
 
 Findings of this project's own runs
 -----------------------------------

@@ -86,12 +86,26 @@ Neighbouring columns of one gate net are joined by poly and take no track; a spl
 
 The count is a necessary condition, not a sufficient one. It leaves out the pins, and it takes a join as the near placement's five tracks, while a far finger of 0.74 um joins across six. In the review of this model, every kept order of the 28-transistor adder (tests/cases/cells/ocs_case_fa28) had an overflow of 1, and none of them routed unsplit.
 
+Stage ordering
+--------------
+
+A large cell is ordered from its stages. ocstrip/netlist.tcl flattens the hierarchy of an xschem netlist into devices, but it keeps on each device the name of the top-level instance it came from (its block), that instance's subcircuit (its kind) and its name inside the instance. Deeper levels are flattened into their top-level instance. fold.tcl carries the three names onto each finger. order::stages then makes the stages:
+
+- each top-level instance is one stage, whose kind is its subcircuit with the wiring of its ports (for each port, the first port on the same net), so that an instance with tied inputs is a kind of its own;
+- the other fingers are split into channel-connected components, the fingers joined through source and drain with VDD and VSS left out, and each component is a stage of its own kind.
+
+A cell of one stage skips the stage search. For the others, each kind is searched once with the present search (the paired order and 6 Euler tries, without new pairings), and every other instance of that kind takes the same order, finger by finger, through the names inside the instance. A mapped order that would leave a column empty is replaced by a search of that instance's own. A parameter on an instance line (such as m=2) is refused, because flattening would drop it. A stage of one or two columns is not searched, because the arrangement flips it. The arrangement then places the stage orders in a sequence and flips each of them. It starts from the netlist's sequence, moves one stage to another place or flips one while that lowers the score ranked by crossing overflow, then sites, then breaks, and starts again from shuffled sequences until its count is spent. Its best 4 distinct arrangements, of which none is another reversed, start improvement runs of their own in both sets, after the netlist's order and the Euler tries. Their results sort after the others among equal scores, so the main ranking keeps the orders it had unless a stage order scores better. When the second search runs (below), half of the kept orders are its own, and some of the main ones drop out.
+
+The whole-row runs take their pairs from the left end of the row, and a run of a long row spends its share before it reaches the middle (review L5). The windowed moves therefore take the 4 best distinct orders and try, at each edge between two stages from left to right, every swap, reversal, move and new pairing of a column among the 3 before the edge with one among the 3 after it. Each sweep over the edges gives every edge an equal part of the count that is left, so that the last edges of a long row get moves as well, and the sweeps go on until one finds nothing better or the count is spent.
+
+When the best order still overflows, a second search improves the 4 best distinct orders by crossing overflow and the arrangements, ranked by overflow, then sites, then breaks, because a break costs three sites and a contacted node two (review L3). The kept orders then alternate between the main ranking and this one, the main one first, and the best order without new pairings is still moved up to second. With the second search's orders first, in a run of this change before the alternation was added (2026-12-20), ocs_case_fa28's orders of overflow 0 (4 breaks, 29 sites) still had 4 shared nodes after 13 splits and the adder was not drawn, while its orders of overflow 1 (2 breaks, 27 sites) route after 7 splits in 43 sites, because the count leaves out pins and joins (R20).
+
 Routing and splits
 ------------------
 
-The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or sooner when 10 passes in a row bring no new fewest count of shared nodes.
+The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or sooner when 10 passes in a row bring no new fewest count of shared nodes. A placement whose 30th pass brought a new fewest count is still gaining, and it goes on while each pass brings one, up to 60 passes.
 
-The kept orders are routed unsplit in the order of their scores, each in the near and then in the far placement, so a narrower order placed far comes before a wider one placed near. A placement after the first is started only while at most half of the grid visits (1,000,000) have been spent, to keep visits for the splits. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Each of the two placements is split in up to six rounds and at most 16 times, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
+The kept orders are routed unsplit in the order in which they are kept, each in the near and then in the far placement, so a narrower order placed far comes before a wider one placed near. Once one routes, only the kept orders narrower than it are tried after it, and the narrowest that routes is kept (a narrower try that runs out of grid visits leaves it kept), because the ranking puts fewer breaks first and the best order without split columns second whatever their widths (sg13g2_dllrq_1 routes at 23 sites in its third order after its second routed at 25). A placement after the first is started only while at most half of the grid visits (1,000,000) have been spent, to keep visits for the splits. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Each of the two placements is split in up to six rounds and at most 16 times, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
 
 Bounds
 ------
@@ -104,20 +118,28 @@ The work of one cell is bounded by counts, so the same input always gives the sa
    * - Bound
      - Value
    * - Improvement runs
-     - 49 in each of two sets, the first without and the second with new pairings, each from the netlist's own order and 48 Euler tries from seed 4242
+     - 49 in each of two sets, the first without and the second with new pairings, each from the netlist's own order and 48 Euler tries from seed 4242, and one more in each set for each arrangement kept
    * - Sweeps
      - 24 a run
    * - Column scores
-     - 300,000 for each set, shared equally as 6,122 a run, so at most 599,956 for a cell
+     - 769,000 for a cell: 40,000 for the stage search (20,000 for the stage orders and 20,000 for the arrangements), 40,000 for the windowed moves, 40,000 for the second search, and 649,000 for the improvement runs, shared equally as 6,122 among 2 x (49 + 4) runs
+   * - Stage search
+     - the paired order and 6 Euler tries for each kind of stage of more than two columns, sharing the 20,000 equally
+   * - Arrangements kept
+     - 4
+   * - Windowed moves
+     - pairs of one of the 3 columns before each stage edge with one of the 3 after it, in 4 orders that share the 40,000 equally, each sweep sharing what is left equally among the edges
+   * - Second search
+     - the 4 best distinct orders by overflow and each arrangement kept, an improvement run and windowed moves each, sharing the 40,000 equally
    * - Kept orders
-     - 8, with the best order of the first set among the first two
+     - 8, with the best order of the first set among the first two, and alternating with the second search's when it runs
    * - Negotiation passes
-     - 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes
+     - 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes; a placement still gaining at its 30th pass goes on while each pass brings a new fewest count, up to 60
    * - Unsplit placements
-     - each kept order near and then far, and a placement after the first only while at most 1,000,000 grid visits have been spent
+     - each kept order near and then far, after one routes only the narrower ones, and a placement after the first only while at most 1,000,000 grid visits have been spent
    * - Split placements
      - at most 2, each in up to 6 rounds and with at most 16 splits
    * - Grid visits
      - 2,000,000 for the whole cell, unsplit and split placements together
 
-A run checks its share before it scores an order, and stops when that order's columns would take it past 6,122, so it never scores more. A share smaller than the finger limit of 96 is refused, because the starting order of a run must fit in it. The visits are counted in the router's search, so the cell stops with an error at the visit that passes 2,000,000. tests/ocstrip/test_bounds.tcl checks each bound at its last value and one step past it.
+A run checks its share before it scores an order, and stops when that order's columns would take it past 6,122, so it never scores more. The stage orders, arrangements, windowed moves and second search check their own counts the same way, so a cell never scores more than 769,000 columns. A share smaller than the finger limit of 96 is refused, because the starting order of a run must fit in it. The visits are counted in the router's search, so the cell stops with an error at the visit that passes 2,000,000. tests/ocstrip/test_bounds.tcl checks each bound at its last value and one step past it, and tests/ocstrip/test_stages.tcl the stages, the arrangement, the windowed moves and the second search's ranking.

@@ -54,9 +54,15 @@ proc fold::fingers {devices limits} {
         set copies [expr {[dict get $device m] * [dict get $device ng]}]
         foreach copy [lrepeat $copies x] {
             foreach width [split_width $each $folds $grid] {
-                lappend result [dict create id f[incr serial] device [dict get $device name] \
+                set finger [dict create id f[incr serial] device [dict get $device name] \
                     type $type d [dict get $device d] g [dict get $device g] \
                     s [dict get $device s] w $width]
+                foreach key {block kind local} {
+                    if {[dict exists $device $key]} {
+                        dict set finger $key [dict get $device $key]
+                    }
+                }
+                lappend result $finger
             }
         }
     }

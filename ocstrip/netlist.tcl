@@ -232,6 +232,9 @@ proc netlist::expand {subcircuits name prefix mapping depth} {
             }
             set made [list $device]
         } elseif {[dict exists $subcircuits $model]} {
+            if {[dict size $params]} {
+                error "line $number: $element sets [join [dict keys $params] {, }] on subcircuit $model, which ocstrip does not apply"
+            }
             set ports [dict get $subcircuits $model ports]
             if {[llength $ports] != [llength $local]} {
                 error "line $number: $element connects [llength $local] nets to $model, which has [llength $ports] ports"
@@ -241,6 +244,22 @@ proc netlist::expand {subcircuits name prefix mapping depth} {
                 dict set inner $port $net
             }
             set made [expand $subcircuits $model "${instance}_" $inner [expr {$depth + 1}]]
+
+            # keep the top-level instance as a block for the ordering, under its own device names
+            # Its kind holds, for each port, the first port on the same net, because only instances
+            # wired alike can take one order.
+            if {$depth == 0} {
+                set tagged {}
+                set head [string length "${instance}_"]
+                set wiring [lmap net $local {lsearch -exact $local $net}]
+                foreach device $made {
+                    dict set device block $instance
+                    dict set device kind [list $model $wiring]
+                    dict set device local [string range [dict get $device name] $head end]
+                    lappend tagged $device
+                }
+                set made $tagged
+            }
         } else {
             error "line $number: unknown model $model in $element"
         }

@@ -48,18 +48,25 @@ proc ocs::place_and_route {candidates uses ports} {
     route::reset
     set tried {}
     set unplaced ""
+    set routed ""
     # each order in both placements before the next, so that a narrower order placed far comes
     # before a wider one placed near
+    # Once one routes, only narrower orders are tried after it, and the narrowest that routes is
+    # kept, because the ranking puts fewer breaks first and the best order without split columns
+    # second whatever its width.
     set index 0
     foreach candidate $candidates {
         incr index
-        if {[llength $tried] && $route::visits > $route::budget / 2} {
+        if {([llength $tried] || $routed ne "") && $route::visits > $route::budget / 2} {
             break
+        }
+        if {$routed ne "" && [lindex [dict get $candidate score] 2] >= [dict get [lindex $routed 1] width]} {
+            continue
         }
         foreach mode {near far} {
 
             # keep half of the grid visits for the splits
-            if {[llength $tried] && $route::visits > $route::budget / 2} {
+            if {([llength $tried] || $routed ne "") && $route::visits > $route::budget / 2} {
                 break
             }
             # a placement whose geometry breaks a rule is passed over like one that does not route
@@ -67,13 +74,25 @@ proc ocs::place_and_route {candidates uses ports} {
                 set unplaced "order $index, $mode fingers: $layout"
                 continue
             }
-            set result [route_one $layout $ports "order $index of [llength $candidates], $mode fingers"]
+            # a narrower try that runs out of grid visits leaves the order that routed
+            if {[catch {route_one $layout $ports "order $index of [llength $candidates], $mode fingers"} result options]} {
+                if {$routed ne ""} {
+                    return $routed
+                }
+                return -options $options $result
+            }
             if {[dict get $result ok]} {
-                return [list $candidate $layout $result 0]
+                if {$routed eq "" || [dict get $layout width] < [dict get [lindex $routed 1] width]} {
+                    set routed [list $candidate $layout $result 0]
+                }
+                break
             }
             set misses [expr {[dict get $result failed] eq "" ? [llength [dict get $result congested]] : 1000}]
             lappend tried [list $misses [dict get $layout width] $candidate $mode $layout $result $index]
         }
+    }
+    if {$routed ne ""} {
+        return $routed
     }
 
     if {![llength $tried]} {

@@ -8,7 +8,18 @@ namespace eval order {
     variable tries 48
     variable sweeps 24
     variable keep 8
-    variable budget 300000
+    # column scores of one cell over all its searches, and the parts of it that the stage search,
+    # the windowed moves and the second search take; the main search shares the rest, 6,122 a run
+    variable count 769000
+    variable stageCount 40000
+    variable windowCount 40000
+    variable secondCount 40000
+    variable stageTries 6
+    variable window 3
+    variable arrangements 4
+    # oriented copies of fingers, so that a score does not copy each finger again
+    variable turned
+    array set turned {}
 }
 
 # Pair P and N fingers that share a gate net
@@ -86,67 +97,69 @@ proc order::net_uses {fingers ports} {
 }
 
 # Best orientation of one row by dynamic programming
+# Orientation 0 has d on the left. On equal costs the path from orientation 0 is kept.
 proc order::row_orient {columns type} {
-    set sequence {}
+    variable turned
+    set positions {}
+    set fingers {}
     set position 0
     foreach column $columns {
         set finger [dict get $column $type]
         if {$finger ne ""} {
-            lappend sequence [list $position $finger]
+            lappend positions $position
+            lappend fingers $finger
         }
         incr position
     }
-    if {![llength $sequence]} {
+    if {![llength $fingers]} {
         return [list 0 {}]
     }
-    # cost and back pointer for each orientation: 0 has d on the left
-    set layers {}
-    lassign [lindex $sequence 0] lastPosition lastFinger
-    set costs [list 0 0]
-    lappend layers [list {} {}]
-    foreach item [lrange $sequence 1 end] {
-        lassign $item itemPosition finger
-        set newCosts {}
-        set back {}
-        foreach orient {0 1} {
-            set left [dict get $finger [expr {$orient ? "s" : "d"}]]
-            set best ""
-            set bestFrom 0
-            foreach from {0 1} {
-                set right [dict get $lastFinger [expr {$from ? "d" : "s"}]]
-                set shared [expr {$itemPosition == $lastPosition + 1 && $right eq $left}]
-                set cost [expr {[lindex $costs $from] + ($shared ? 0 : 1)}]
-                if {$best eq "" || $cost < $best} {
-                    set best $cost
-                    set bestFrom $from
-                }
-            }
-            lappend newCosts $best
-            lappend back $bestFrom
-        }
-        set costs $newCosts
-        lappend layers $back
+    set cost0 0
+    set cost1 0
+    set layers [list {}]
+    set lastPosition [lindex $positions 0]
+    set lastD [dict get [lindex $fingers 0] d]
+    set lastS [dict get [lindex $fingers 0] s]
+    foreach itemPosition [lrange $positions 1 end] finger [lrange $fingers 1 end] {
+        set d [dict get $finger d]
+        set s [dict get $finger s]
+        set next [expr {$itemPosition == $lastPosition + 1}]
+        # the last finger's right net is s from orientation 0 and d from orientation 1
+        set from0 [expr {$cost0 + !($next && $lastS eq $d)}]
+        set from1 [expr {$cost1 + !($next && $lastD eq $d)}]
+        set back0 [expr {$from1 < $from0}]
+        set new0 [expr {$back0 ? $from1 : $from0}]
+        set from0 [expr {$cost0 + !($next && $lastS eq $s)}]
+        set from1 [expr {$cost1 + !($next && $lastD eq $s)}]
+        set back1 [expr {$from1 < $from0}]
+        set cost1 [expr {$back1 ? $from1 : $from0}]
+        set cost0 $new0
+        lappend layers [list $back0 $back1]
         set lastPosition $itemPosition
-        set lastFinger $finger
+        set lastD $d
+        set lastS $s
     }
-    set orient [expr {[lindex $costs 1] < [lindex $costs 0] ? 1 : 0}]
-    set breaks [lindex $costs $orient]
+    set orient [expr {$cost1 < $cost0 ? 1 : 0}]
+    set breaks [expr {$orient ? $cost1 : $cost0}]
     set orients [list $orient]
     for {set index [expr {[llength $layers] - 1}]} {$index > 0} {incr index -1} {
         set orient [lindex $layers $index $orient]
-        set orients [linsert $orients 0 $orient]
+        lappend orients $orient
     }
     set result {}
-    foreach item $sequence orient $orients {
-        lassign $item itemPosition finger
-        if {$orient} {
-            dict set finger left [dict get $finger s]
-            dict set finger right [dict get $finger d]
-        } else {
-            dict set finger left [dict get $finger d]
-            dict set finger right [dict get $finger s]
+    foreach itemPosition $positions finger $fingers orient [lreverse $orients] {
+        set key $orient$finger
+        if {![info exists turned($key)]} {
+            if {$orient} {
+                dict set finger left [dict get $finger s]
+                dict set finger right [dict get $finger d]
+            } else {
+                dict set finger left [dict get $finger d]
+                dict set finger right [dict get $finger s]
+            }
+            set turned($key) $finger
         }
-        lappend result $itemPosition $finger
+        lappend result $itemPosition $turned($key)
     }
     return [list $breaks $result]
 }
@@ -312,6 +325,15 @@ proc order::overflow {columns positions uses} {
     return $overflow
 }
 
+# A score ranked for a search: breaks first, or crossing overflow, then sites, then breaks
+proc order::ranked {value rank} {
+    if {$rank eq "overflow"} {
+        lassign $value breaks overflow sites span
+        return [list $overflow $sites $breaks $span]
+    }
+    return $value
+}
+
 proc order::better {a b} {
     foreach x $a y $b {
         if {$x < $y} {
@@ -415,11 +437,31 @@ proc order::repair {columns i j} {
     return $result
 }
 
+# Orders one step from an order: columns i and j swapped, the run between them reversed, column
+# i moved to j, and their fingers paired anew
+proc order::moves {columns i j} {
+    variable splitting
+    set candidates {}
+    set swapped $columns
+    lset swapped $i [lindex $columns $j]
+    lset swapped $j [lindex $columns $i]
+    lappend candidates $swapped
+    lappend candidates [concat [lrange $columns 0 [expr {$i - 1}]] \
+        [lreverse [lrange $columns $i $j]] [lrange $columns [expr {$j + 1}] end]]
+    set item [lindex $columns $i]
+    set moved [lreplace $columns $i $i]
+    lappend candidates [linsert $moved $j $item]
+    if {$splitting} {
+        lappend candidates {*}[repair $columns $i $j]
+    }
+    return $candidates
+}
+
 # Improve an order by swaps, moves, reversals and new pairings
 # The work of one run is bounded by the columns it scores, so that a wide cell stops
 # after a fixed amount of work rather than after count squared times the sweeps. The bound is
 # checked before each score, so a run never scores past its effort.
-proc order::improve {columns uses effort} {
+proc order::improve {columns uses effort {rank breaks}} {
     variable sweeps
     variable splitting
     set count [llength $columns]
@@ -432,26 +474,13 @@ proc order::improve {columns uses effort} {
         set changed 0
         for {set i 0} {$i < $count} {incr i} {
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                set candidates {}
-                set swapped $columns
-                lset swapped $i [lindex $columns $j]
-                lset swapped $j [lindex $columns $i]
-                lappend candidates $swapped
-                lappend candidates [concat [lrange $columns 0 [expr {$i - 1}]] \
-                    [lreverse [lrange $columns $i $j]] [lrange $columns [expr {$j + 1}] end]]
-                set item [lindex $columns $i]
-                set moved [lreplace $columns $i $i]
-                lappend candidates [linsert $moved $j $item]
-                if {$splitting} {
-                    lappend candidates {*}[repair $columns $i $j]
-                }
-                foreach candidate $candidates {
+                foreach candidate [moves $columns $i $j] {
                     if {$spent + [llength $candidate] > $effort} {
                         return [list $best $columns]
                     }
                     incr spent [llength $candidate]
                     set value [score $candidate $uses]
-                    if {[better $value $best]} {
+                    if {[better [ranked $value $rank] [ranked $best $rank]]} {
                         set best $value
                         set columns $candidate
                         set count [llength $columns]
@@ -467,26 +496,360 @@ proc order::improve {columns uses effort} {
     return [list $best $columns]
 }
 
+# Stages of a cell: each instance of a hierarchical schematic, and among the other fingers each
+# channel-connected component, the fingers joined through source and drain with the supplies
+# left out
+# Each finger is marked with the index of its stage, and each stage has a kind: an instance
+# takes its subcircuit's name, so that instances of one subcircuit share a search.
+proc order::stages {fingers} {
+    set parent [dict create]
+    foreach finger $fingers {
+        if {[dict exists $finger block]} {
+            continue
+        }
+        set nets {}
+        foreach terminal {d s} {
+            set net [dict get $finger $terminal]
+            if {$net ni {VDD VSS}} {
+                lappend nets $net
+            }
+        }
+        if {[llength $nets] == 2} {
+            set a [root parent [lindex $nets 0]]
+            set b [root parent [lindex $nets 1]]
+            if {$a ne $b} {
+                dict set parent $a $b
+            }
+        }
+    }
+    set keys {}
+    set marked {}
+    set stages {}
+    foreach finger $fingers {
+        if {[dict exists $finger block]} {
+            set key "block [dict get $finger block]"
+            set kind "subcircuit [dict get $finger kind]"
+        } else {
+            set nets [lsearch -all -inline -not -regexp [list [dict get $finger d] [dict get $finger s]] {^(VDD|VSS)$}]
+            if {[llength $nets]} {
+                set key "stage [root parent [lindex $nets 0]]"
+            } else {
+                set key "finger [dict get $finger id]"
+            }
+            set kind $key
+        }
+        set index [lsearch -exact $keys $key]
+        if {$index < 0} {
+            set index [llength $keys]
+            lappend keys $key
+            lappend stages [dict create kind $kind fingers {}]
+        }
+        dict set finger stage $index
+        lappend marked $finger
+        set stage [lindex $stages $index]
+        dict lappend stage fingers $finger
+        lset stages $index $stage
+    }
+    return [list $marked $stages]
+}
+
+# Root of a net in a union of nets
+proc order::root {parentName net} {
+    upvar 1 $parentName parent
+    while {[dict exists $parent $net]} {
+        set net [dict get $parent $net]
+    }
+    return $net
+}
+
+# Name of each finger within its subcircuit instance, numbered among the fingers of its device
+proc order::local_names {fingers} {
+    set names {}
+    set seen [dict create]
+    foreach finger $fingers {
+        set local [expr {[dict exists $finger local] ? [dict get $finger local] : [dict get $finger device]}]
+        dict incr seen $local
+        lappend names "$local [dict get $seen $local]"
+    }
+    return $names
+}
+
+# An order of one stage given as another instance's order of the same subcircuit
+proc order::map_order {columns from to} {
+    set byName [dict create]
+    foreach finger $to name [local_names $to] {
+        dict set byName $name $finger
+    }
+    set nameOf [dict create]
+    foreach finger $from name [local_names $from] {
+        dict set nameOf [dict get $finger id] $name
+    }
+    set mapped {}
+    foreach column $columns {
+        set fingers {}
+        foreach type {p n} {
+            set finger [dict get $column $type]
+            if {$finger ne ""} {
+                set finger [dict get $byName [dict get $nameOf [dict get $finger id]]]
+            }
+            lappend fingers $finger
+        }
+        lappend mapped [make_column {*}$fingers]
+    }
+    return $mapped
+}
+
+# Best order of each stage, by the present search with a few tries, one search a subcircuit
+proc order::stage_orders {stages uses effort} {
+    variable stageTries
+    variable splitting
+    set saved $splitting
+    set splitting 0
+    set searched [dict create]
+    set big 0
+    foreach stage $stages {
+        if {[llength [pair [dict get $stage fingers]]] > 2 && ![dict exists $searched [dict get $stage kind]]} {
+            dict set searched [dict get $stage kind] 1
+            incr big
+        }
+    }
+    set share [expr {$big ? $effort / ($big * ($stageTries + 1)) : 0}]
+    set searched [dict create]
+    set orders {}
+    foreach stage $stages {
+        set kind [dict get $stage kind]
+        set fingers [dict get $stage fingers]
+        set columns [pair $fingers]
+        if {[dict exists $searched $kind]} {
+            lassign [dict get $searched $kind] from best
+            set mapped [map_order $best $from $fingers]
+            if {"" ni $mapped} {
+                lappend orders $mapped
+                continue
+            }
+        }
+        if {[llength $columns] > 2 && $share >= [llength $columns]} {
+            set runs [list [improve $columns $uses $share]]
+            for {set try 0} {$try < $stageTries} {incr try} {
+                set type [expr {$try % 2 ? "n" : "p"}]
+                lappend runs [improve [euler_seed $columns $type] $uses $share]
+            }
+            set columns [lindex [lsort -command order::compare $runs] 0 1]
+        }
+        if {![dict exists $searched $kind]} {
+            dict set searched $kind [list $fingers $columns]
+        }
+        lappend orders $columns
+    }
+    set splitting $saved
+    return $orders
+}
+
+# Join stage orders in a sequence of stage indices, each reversed where it is flipped
+proc order::joined {orders sequence} {
+    set columns {}
+    foreach item $sequence {
+        lassign $item index flip
+        set order [lindex $orders $index]
+        lappend columns {*}[expr {$flip ? [lreverse $order] : $order}]
+    }
+    return $columns
+}
+
+# Arrange the stages and flip them to least crossing overflow, then fewest sites and breaks
+# Each arrangement starts from the netlist's sequence or a shuffled one and moves one stage or
+# flips one while that helps. The best distinct arrangements are returned as orders.
+proc order::arrange {orders uses effort} {
+    variable arrangements
+    set count [llength $orders]
+    set size 0
+    foreach order $orders {
+        incr size [llength $order]
+    }
+    set spent 0
+    set results {}
+    set start {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend start [list $index 0]
+    }
+    while {$spent + $size <= $effort} {
+        set sequence $start
+        if {[llength $results]} {
+            set sequence {}
+            foreach item [shuffled $start] {
+                lappend sequence [list [lindex $item 0] [random_int 2]]
+            }
+        }
+        set best [ranked [score [joined $orders $sequence] $uses] overflow]
+        incr spent $size
+        set changed 1
+        while {$changed && $spent + $size <= $effort} {
+            set changed 0
+            set tries {}
+            for {set i 0} {$i < $count} {incr i} {
+                set flipped $sequence
+                lset flipped $i 1 [expr {![lindex $sequence $i 1]}]
+                lappend tries $flipped
+                for {set j 0} {$j < $count} {incr j} {
+                    if {$j != $i} {
+                        lappend tries [linsert [lreplace $sequence $i $i] $j [lindex $sequence $i]]
+                    }
+                }
+            }
+            foreach candidate $tries {
+                if {$spent + $size > $effort} {
+                    break
+                }
+                incr spent $size
+                set value [ranked [score [joined $orders $candidate] $uses] overflow]
+                if {[better $value $best]} {
+                    set best $value
+                    set sequence $candidate
+                    set changed 1
+                    break
+                }
+            }
+        }
+        lappend results [list $best $sequence]
+        if {$count < 2} {
+            break
+        }
+    }
+    set found {}
+    foreach item [lsort -command order::compare $results] {
+        set columns [joined $orders [lindex $item 1]]
+        if {$columns ni $found && [lreverse $columns] ni $found} {
+            lappend found $columns
+        }
+        if {[llength $found] >= $arrangements} {
+            break
+        }
+    }
+    return $found
+}
+
+proc order::shuffled {items} {
+    set result {}
+    foreach item $items {
+        set result [linsert $result [random_int [expr {[llength $result] + 1}]] $item]
+    }
+    return $result
+}
+
+# Stage of a column: its P finger's, else its N finger's
+proc order::column_stage {column} {
+    set finger [dict get $column p]
+    if {$finger eq ""} {
+        set finger [dict get $column n]
+    }
+    return [dict get $finger stage]
+}
+
+# Improve an order by moves across each edge between stages
+# The whole-row runs spend their share on pairs near the left end of a long row, so each edge gets
+# moves of its own here: every pair of a column among the window before the edge and one among
+# the window after it. Each sweep over the edges gives every edge an equal part of the count left,
+# so that the last edges are reached, and the sweeps go on until one finds nothing better.
+proc order::edge_improve {columns uses effort {rank breaks}} {
+    variable window
+    set count [llength $columns]
+    if {$count > $effort} {
+        error "an effort of $effort column scores cannot score the $count columns of the starting order"
+    }
+    set best [score $columns $uses]
+    set spent $count
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set edges 0
+        for {set edge [next_edge $columns 1]} {$edge ne ""} {set edge [next_edge $columns [expr {$edge + 1}]]} {
+            incr edges
+        }
+        if {!$edges} {
+            break
+        }
+        set part [expr {($effort - $spent) / $edges}]
+        set edge [next_edge $columns 1]
+        while {$edge ne ""} {
+            set limit [expr {$spent + $part}]
+            set full 0
+            for {set i [expr {max(0, $edge - $window)}]} {$i < $edge && !$full} {incr i} {
+                for {set j $edge} {$j < min($edge + $window, [llength $columns]) && !$full} {incr j} {
+                    foreach candidate [moves $columns $i $j] {
+                        if {$spent + [llength $candidate] > $effort} {
+                            return [list $best $columns]
+                        }
+                        if {$spent + [llength $candidate] > $limit} {
+                            set full 1
+                            break
+                        }
+                        incr spent [llength $candidate]
+                        set value [score $candidate $uses]
+                        if {[better [ranked $value $rank] [ranked $best $rank]]} {
+                            set best $value
+                            set columns $candidate
+                            set changed 1
+                        }
+                    }
+                }
+            }
+            set edge [next_edge $columns [expr {$edge + 1}]]
+        }
+    }
+    return [list $best $columns]
+}
+
+# First column at or after a position whose stage differs from the column before it
+proc order::next_edge {columns position} {
+    for {set index [expr {max(1, $position)}]} {$index < [llength $columns]} {incr index} {
+        if {[column_stage [lindex $columns [expr {$index - 1}]]] != [column_stage [lindex $columns $index]]} {
+            return $index
+        }
+    }
+    return ""
+}
+
 # Order columns from a fixed seed and a fixed number of tries; keep the best distinct orders
 # The tries run twice from the same seed: first with no new pairings, as the search was before
-# split columns, and then with them. The best order of the first run is kept second among the
-# candidates at the latest, because split columns take Metal1 tracks that routing may need.
+# split columns, and then with them. A cell of more than one stage adds the arrangements of its
+# stages as starting orders of both, and windowed moves at the stage edges of the best results.
+# The best order of the first run is kept second among the candidates at the latest, because
+# split columns take Metal1 tracks that routing may need.
+# When the best order still overflows, a second search ranks crossing overflow first, then sites,
+# then breaks, because a break costs three sites and a contacted node two. The kept orders then
+# alternate between the two rankings, the main one first, because the crossing count leaves out
+# pins and joins: on ocs_case_fa28 its orders of overflow 0 routed worse than those of 1.
 proc order::run {fingers ports} {
     variable seed
     variable tries
     variable keep
-    variable budget
+    variable count
     variable limits
     variable splitting
+    variable arrangements
+    variable stageCount
+    variable windowCount
+    variable secondCount
     unset -nocomplain limits
+    lassign [stages $fingers] fingers stages
     set columns [pair $fingers]
     set uses [net_uses $fingers $ports]
 
     # a run must be able to score the starting order of the largest cell that folding allows
-    set share [expr {$budget / ($tries + 1)}]
+    set main [expr {$count - $stageCount - $windowCount - $secondCount}]
+    set share [expr {$main / (2 * ($tries + 1 + $arrangements))}]
     if {$share < $fold::limit} {
         error "a share of $share column scores a run is less than the finger limit of $fold::limit"
     }
+
+    # stage search, skipped for a cell of one stage
+    set seeds {}
+    if {[llength $stages] > 1} {
+        expr {srand($seed)}
+        set orders [stage_orders $stages $uses [expr {$stageCount / 2}]]
+        set seeds [arrange $orders $uses [expr {$stageCount / 2}]]
+    }
+
     set found {}
     foreach splitting {0 1} {
         expr {srand($seed)}
@@ -495,30 +858,60 @@ proc order::run {fingers ports} {
             set type [expr {$try % 2 ? "n" : "p"}]
             lappend runs [improve [euler_seed $columns $type] $uses $share]
         }
+        foreach start $seeds {
+            lappend runs [improve $start $uses $share]
+        }
         if {!$splitting} {
             set bestPlain [lindex [lsort -command order::compare $runs] 0]
         }
         lappend found {*}$runs
     }
+
+    # windowed moves at the stage edges of the best orders
+    if {[llength $stages] > 1} {
+        set starts [best_distinct $found 4 breaks]
+        set each [expr {$windowCount / [llength $starts]}]
+        foreach item $starts {
+            lappend found [edge_improve [lindex $item 1] $uses $each]
+        }
+    }
+
     set sorted [lsort -command order::compare $found]
     if {[lindex $sorted 0] ne $bestPlain} {
         set sorted [linsert [lsearch -all -inline -not -exact $sorted $bestPlain] 1 $bestPlain]
+    }
+    if {[lindex $sorted 0 0 1] > 0} {
+        set second {}
+        set starts [best_distinct $found 4 overflow]
+        foreach start $seeds {
+            lappend starts [list {} $start]
+        }
+        set each [expr {$secondCount / (2 * [llength $starts])}]
+        foreach item $starts {
+            set result [improve [lindex $item 1] $uses $each overflow]
+            lappend second $result
+            if {[llength $stages] > 1} {
+                lappend second [edge_improve [lindex $result 1] $uses $each overflow]
+            }
+        }
+
+        # alternate the two rankings, the main one first
+        set second [lsort -command [list order::compare_by overflow] [concat $second $found]]
+        set both {}
+        foreach main $sorted other $second {
+            lappend both {*}[expr {$main eq "" ? {} : [list $main]}] {*}[expr {$other eq "" ? {} : [list $other]}]
+        }
+        set sorted $both
+        if {[lsearch -exact [lrange $sorted 0 1] $bestPlain] < 0} {
+            set sorted [linsert [lsearch -all -inline -not -exact $sorted $bestPlain] 1 $bestPlain]
+        }
     }
     set candidates {}
     set seen [dict create]
     foreach item $sorted {
         lassign $item value candidate
         lassign [orient $candidate] breaks oriented
-        # the same devices in the same places and senses, since the fingers of one device are
-        # interchangeable
-        set key {}
-        foreach column $oriented {
-            lappend key [gate_nets $column]
-            foreach type {p n} {
-                set finger [dict get $column $type]
-                lappend key [expr {$finger eq "" ? "" : [list [dict get $finger device] [dict get $finger w] [dict get $finger left]]}]
-            }
-        }
+        set key [order_key $oriented]
         if {[dict exists $seen $key]} {
             continue
         }
@@ -531,6 +924,49 @@ proc order::run {fingers ports} {
     set best [lindex $candidates 0]
     return [dict create columns [dict get $best columns] breaks [dict get $best breaks] uses $uses \
         score [dict get $best score] candidates $candidates]
+}
+
+# The same devices in the same places and senses, since the fingers of one device are
+# interchangeable
+proc order::order_key {oriented} {
+    set key {}
+    foreach column $oriented {
+        lappend key [gate_nets $column]
+        foreach type {p n} {
+            set finger [dict get $column $type]
+            lappend key [expr {$finger eq "" ? "" : [list [dict get $finger device] [dict get $finger w] [dict get $finger left]]}]
+        }
+    }
+    return $key
+}
+
+# The best results of distinct orders under a ranking
+proc order::best_distinct {results count rank} {
+    set chosen {}
+    set seen [dict create]
+    foreach item [lsort -command [list order::compare_by $rank] $results] {
+        set key [order_key [lindex [orient [lindex $item 1]] 1]]
+        if {![dict exists $seen $key]} {
+            dict set seen $key 1
+            lappend chosen $item
+        }
+        if {[llength $chosen] >= $count} {
+            break
+        }
+    }
+    return $chosen
+}
+
+proc order::compare_by {rank a b} {
+    set x [ranked [lindex $a 0] $rank]
+    set y [ranked [lindex $b 0] $rank]
+    if {[better $x $y]} {
+        return -1
+    }
+    if {[better $y $x]} {
+        return 1
+    }
+    return 0
 }
 
 proc order::compare {a b} {

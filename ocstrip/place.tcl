@@ -148,6 +148,9 @@ proc place::steps_between {left leftPosition right rightPosition uses {gaps {}}}
 
 # Site index of each gate, from the left
 proc place::positions {columns uses {gaps {}}} {
+    if {![llength $gaps]} {
+        return [unsplit_positions $columns $uses]
+    }
     set positions {}
     set previous [dict create p {} n {}]
     set index 0
@@ -171,6 +174,48 @@ proc place::positions {columns uses {gaps {}}} {
         }
         if {$index in $gaps && $index > 0} {
             set x [expr {max($x, [lindex $positions end] + [get steps break] + 1)}]
+        }
+        lappend positions $x
+        incr index
+    }
+    return $positions
+}
+
+# Site index of each gate with no added sites, as steps_between gives it, for the ordering's score
+proc place::unsplit_positions {columns uses} {
+    variable grid
+    set shared [dict get $grid steps shared]
+    set contacted [dict get $grid steps contacted]
+    set break [dict get $grid steps break]
+    set positions {}
+    set pIndex -2
+    set nIndex -2
+    set x -1
+    set index 0
+    foreach column $columns {
+        set x [expr {$index ? $x + $shared : 1}]
+        foreach type {p n} {
+            set finger [dict get $column $type]
+            if {$finger eq ""} {
+                continue
+            }
+            set beforeIndex [set ${type}Index]
+            if {$beforeIndex >= 0} {
+                set before [set ${type}Finger]
+                set net [dict get $before right]
+                if {$index == $beforeIndex + 1 && $net eq [dict get $finger left]} {
+                    if {[dict get $uses $net] > 2 || [dict exists $before split] || [dict exists $finger split]} {
+                        set need $contacted
+                    } else {
+                        set need $shared
+                    }
+                } else {
+                    set need $break
+                }
+                set x [expr {max($x, [lindex $positions $beforeIndex] + $need)}]
+            }
+            set ${type}Index $index
+            set ${type}Finger $finger
         }
         lappend positions $x
         incr index

@@ -2,6 +2,7 @@
 
 namespace eval route {
     variable passes 30
+    variable most 60
     variable stall 10
     variable cost [dict create metal 2 poly 6 via 6 window 3 shared 4 history 20 growth 1.1]
     variable budget 2000000
@@ -484,6 +485,7 @@ proc route::span {terminals} {
 # Negotiated routing of all nets; returns routes or the congested nodes
 proc route::run {layout ports} {
     variable passes
+    variable most
     variable stall
     variable cost
     set grid [build $layout]
@@ -512,7 +514,8 @@ proc route::run {layout ports} {
     set routes [dict create]
     set fewest ""
     set since 0
-    for {set pass 1} {$pass <= $passes} {incr pass} {
+    # past its passes a placement goes on while each pass brings its fewest shared nodes yet
+    for {set pass 1} {$pass <= $passes || ($since == 0 && $pass <= $most)} {incr pass} {
         foreach net $order {
             if {[dict exists $routes $net]} {
                 set state [release $state $net [dict get $routes $net nodes]]
@@ -576,7 +579,7 @@ proc route::run {layout ports} {
         }
         set order [concat [lsort $first] $rest]
     }
-    return [dict create ok 0 passes $passes congested $congested failed "" routes $routes]
+    return [dict create ok 0 passes [expr {$pass - 1}] congested $congested failed "" routes $routes]
 }
 
 # Add contacts on free window tracks next to a routed one

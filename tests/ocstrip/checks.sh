@@ -87,6 +87,18 @@ draw_case() {
     sed 's/^/    /' "$work/stdout" "$work/stderr"
 }
 
+# Draw a case into the work folder and check its views, or fail
+draw_and_check() {
+    local cell=$1 netlist=$2
+    draw_case "$cell" "$netlist" "$work/build"
+    if [[ $status -eq 0 ]]; then
+        check_views "$cell" "$build"
+        sed 's/^/    /' "$build/report/$cell.order" | head -12
+    else
+        fail "$cell was not drawn"
+    fi
+}
+
 # Print the counts and give the status
 finish() {
     echo "$test_name: $passed passed, $failures failed"

@@ -73,9 +73,30 @@ test route.passes_last {congestion that falls every pass and clears on pass 30 r
     scripted_passes {falling 30}
 } -result {1 30}
 
-test route.passes_past {congestion that would clear on pass 31 stops unrouted after pass 30} -body {
+# Give shared nodes that fall by one a pass down to one on the given pass, and stay there
+proc plateau {until pass} {
+    return [expr {$pass < $until ? $until - $pass + 1 : 1}]
+}
+
+test route.passes_gaining {congestion that still falls on pass 30 goes on and clears on pass 31} -body {
     scripted_passes {falling 31}
+} -result {1 31}
+
+test route.passes_stopped {congestion that stops falling on pass 29 ends unrouted after pass 30} -body {
+    scripted_passes {plateau 29}
 } -result {0 30}
+
+test route.passes_last_gain {congestion whose fewest comes on pass 30 takes one more pass and ends after pass 31} -body {
+    scripted_passes {plateau 30}
+} -result {0 31}
+
+test route.most_last {congestion that falls every pass and clears on pass 60 routes} -body {
+    scripted_passes {falling 60}
+} -result {1 60}
+
+test route.most_past {congestion that would clear on pass 61 stops unrouted after pass 60} -body {
+    scripted_passes {falling 61}
+} -result {0 60}
 
 test route.stall_last {one shared node through 10 passes after its fewest, then clear on pass 11, routes} -body {
     scripted_passes {stuck 11}
@@ -170,6 +191,62 @@ proc split_counts {mode} {
     return $counts
 }
 
+# Route candidate orders of the given widths in sites with a stub router that routes the orders
+# marked 1 and runs out of grid visits on those marked 2, and list the width kept and the
+# placements tried
+proc narrowest_routed {widths routes} {
+    set ::routes $routes
+    set ::placements {}
+    set candidates {}
+    foreach width $widths index [lsearch -all $widths *] {
+        lappend candidates [dict create columns $index breaks 0 score [list 0 0 $width 0]]
+    }
+    set ::widths $widths
+    with_stubs {
+        place::layout {columns uses {gaps {}} {mode near}} {
+            return [dict create width [lindex $::widths $columns] positions {1 3} mode $mode gaps $gaps index $columns]
+        }
+        route::run {layout ports} {
+            set index [dict get $layout index]
+            lappend ::placements "[expr {$index + 1}][string index [dict get $layout mode] 0]"
+            if {[lindex $::routes $index] == 2} {
+                error "routing stopped at the limit of 2000000 grid visits"
+            }
+            if {[lindex $::routes $index] == 1} {
+                return [dict create ok 1 passes 1 routes {}]
+            }
+            return [dict create ok 0 passes 1 congested {m,1,4} failed "" routes {}]
+        }
+    } {
+        set outcome [ocs::place_and_route $candidates {} {}]
+    }
+    return [list [dict get [lindex $outcome 1] width] $::placements]
+}
+
+test unsplit.narrower_after {after an order of 25 sites routes, one of 23 after it is tried and kept, and a second of 23 is not tried} -body {
+    narrowest_routed {22 25 23 23} {0 1 1 1}
+} -result {23 {1n 1f 2n 3n}}
+
+test unsplit.narrower_before {an order of 22 sites after one of 23 that routes is kept, and one of 25 between them is not tried} -body {
+    narrowest_routed {23 25 22} {1 1 1}
+} -result {22 {1n 3n}}
+
+test unsplit.narrower_fails {a narrower order that does not route leaves the wider one kept} -body {
+    narrowest_routed {25 23} {1 0}
+} -result {25 {1n 2n 2f}}
+
+test unsplit.narrower_out_of_visits {a narrower order that runs out of grid visits leaves the wider one that routed} -body {
+    narrowest_routed {25 23} {1 2}
+} -result {25 {1n 2n}}
+
+test unsplit.first_out_of_visits {an order that runs out of grid visits before any has routed stops the cell} -body {
+    narrowest_routed {25 23} {2 1}
+} -returnCodes error -result {routing stopped at the limit of 2000000 grid visits, on order 1 of 2, near fingers}
+
+test unsplit.equal_not_tried {an order as wide as the one that routed is not tried} -body {
+    narrowest_routed {23 23} {1 1}
+} -result {23 1n}
+
 test split.rounds_last {a placement that routes after its sixth split round routes} -body {
     list {*}[scripted_splits 6 1] [split_counts near] [split_counts far]
 } -result {2 {routed with 6 splits} {1 2 3 4 5 6} {}}
@@ -237,7 +314,10 @@ proc scripted_orders {plain splitting} {
     set fingers [chain_fingers 4]
     set ::orders [permutations [order::pair $fingers]]
     with_stubs {
-        order::improve {columns uses effort} {
+        order::stages {fingers} {
+            return [list [lmap finger $fingers {dict set finger stage 0}] [list [dict create kind one fingers $fingers]]]
+        }
+        order::improve {columns uses effort {rank breaks}} {
             variable splitting
             set list [dict get $::found $splitting]
             set turn [dict get $::turn $splitting]
@@ -279,6 +359,16 @@ test order.best_plain_first {the best order without new pairings stays first whe
 test order.best_plain_second {the best order without new pairings moves up from fourth to second} -body {
     scripted_orders {{{0 0 5 0} 0} {{0 0 9 0} 4}} {{{0 0 3 0} 1} {{0 0 4 0} 2} {{0 0 4 1} 3}}
 } -result {{0 0 3 0} {0 0 5 0} {0 0 4 0} {0 0 4 1} {0 0 9 0}}
+
+test order.best_plain_alternating {the best order without new pairings stays second when the second search's orders alternate with the main ones} -body {
+    scripted_orders {{{1 1 5 0} 0}} {{{0 1 3 0} 1} {{2 0 9 0} 2}}
+} -result {{0 1 3 0} {1 1 5 0} {2 0 9 0}}
+
+# The main orders rank 1, 2, 3, 4 and by overflow first 4, 3, 1, 2, so the kept orders alternate
+# as 1, 4, 2, 3 once the repeats are dropped
+test order.alternate {when the best order overflows the kept orders alternate, the main ranking first} -body {
+    scripted_orders {{{0 1 3 0} 1}} {{{0 2 3 0} 2} {{1 0 9 0} 3} {{2 0 8 0} 4}}
+} -result {{0 1 3 0} {2 0 8 0} {0 2 3 0} {1 0 9 0}}
 
 # Column scores
 
@@ -339,7 +429,9 @@ proc record_effort {command operation} {
     lappend ::efforts [lindex $command 3]
 }
 
-test order.share {each of the 2 x 49 runs gets a share of 300,000 / 49 = 6,122 column scores} -body {
+# The cell's count of 769,000 less the stage, window and second parts (40,000 each)
+# leaves 649,000 for 2 x (49 + 4) runs: 6,122 each.
+test order.share {each of the 2 x 49 runs of a cell of one stage gets a share of 649,000 / 106 = 6,122 column scores} -body {
     lassign [nand2_setup] fingers uses ports
     set ::efforts {}
     trace add execution order::improve enter record_effort
@@ -348,17 +440,19 @@ test order.share {each of the 2 x 49 runs gets a share of 300,000 / 49 = 6,122 c
     list $code [llength $::efforts] [lsort -unique $::efforts]
 } -result {0 98 6122}
 
-test order.share_floor {a share of 95, one under the finger limit, is refused and a share of 96 runs} -setup {
-    set savedBudget $order::budget
+test order.share_floor {a main part one column score short of a share of 96 is refused, and one that gives 96 runs} -setup {
+    set saved $order::count
 } -body {
     lassign [nand2_setup] fingers uses ports
-    set order::budget [expr {95 * 49 + 48}]
+    set parts [expr {$order::stageCount + $order::windowCount + $order::secondCount}]
+    set runs [expr {2 * ($order::tries + 1 + $order::arrangements)}]
+    set order::count [expr {$parts + 96 * $runs - 1}]
     catch {order::run $fingers $ports} refused
-    set order::budget [expr {96 * 49}]
+    set order::count [expr {$parts + 96 * $runs}]
     set ordered [order::run $fingers $ports]
     list $refused [dict get $ordered breaks]
 } -cleanup {
-    set order::budget $savedBudget
+    set order::count $saved
 } -result {{a share of 95 column scores a run is less than the finger limit of 96} 0}
 
 test order.sweeps {a run whose every order scores better stops after 24 sweeps} -setup {
@@ -387,43 +481,49 @@ test order.share_real_run {a scored run of ocs_case_fa28 stops inside its share,
 } -body {
     lassign [case_fingers ocs_case_fa28] fingers uses
     set columns [order::pair $fingers]
-    set share [expr {$order::budget / ($order::tries + 1)}]
-    set scored [lindex [scored_columns $columns $uses $share] 0]
-    puts "share: an ocs_case_fa28 run scores $scored of $share columns"
+    set scored [lindex [scored_columns $columns $uses 6122] 0]
+    puts "share: an ocs_case_fa28 run scores $scored of 6122 columns"
     list [expr {$scored <= 6122}] [expr {$scored > 6122 - [llength $fingers]}]
 } -cleanup {
     set order::splitting 1
 } -result {1 1}
 
-# Count the columns of every run of the adder with a score that always improves, so that every
-# run ends at its share. Scoring the real orders of the adder takes about a minute.
+# Count the columns of every run of the adder with a score that always improves and always
+# overflows, so that every search runs and every run ends at its effort. The stage searches, the
+# arrangements, the main runs (98, and two for each arrangement kept), the windowed moves and the
+# second search each stay within theirs.
 proc start_run {command operation} {
-    lappend ::runs 0
+    lappend ::runs [list [lindex $command 0] [lindex $command 3] 0]
 }
 
-test order.share_all_runs {no run of ocs_case_fa28 scores past 6,122 columns and each set stays within 300,000} -body {
+test order.share_all_runs {no run of ocs_case_fa28 scores past its effort, and the cell stays within 769,000} -body {
     lassign [case_fingers ocs_case_fa28] fingers uses ports
     set ::runs {}
     set ::better 0
-    trace add execution order::improve enter start_run
+    set ::total 0
+    foreach name {order::improve order::edge_improve order::arrange} {
+        trace add execution $name enter start_run
+    }
     set code [catch {
         with_stubs {
             order::score {columns uses} {
-                lset ::runs end [expr {[lindex $::runs end] + [llength $columns]}]
-                return [list 0 0 0 [incr ::better -1]]
+                incr ::total [llength $columns]
+                if {[llength $::runs]} {
+                    lset ::runs end 2 [expr {[lindex $::runs end 2] + [llength $columns]}]
+                }
+                return [list 0 1 0 [incr ::better -1]]
             }
         } {
             order::run $fingers $ports
         }
     } message]
-    trace remove execution order::improve enter start_run
-    set plain [tcl::mathop::+ {*}[lrange $::runs 0 48]]
-    set split [tcl::mathop::+ {*}[lrange $::runs 49 end]]
-    set most [tcl::mathfunc::max {*}$::runs]
-    set least [tcl::mathfunc::min {*}$::runs]
-    puts "share: [llength $::runs] runs of $least to $most columns, $plain without and $split with new pairings"
-    list $code [llength $::runs] [expr {$most <= 6122}] [expr {$least > 6122 - [llength $fingers]}] \
-        [expr {$plain <= 300000}] [expr {$split <= 300000}] [expr {$plain + $split <= 2 * 300000}]
-} -result {0 98 1 1 1 1 1}
+    foreach name {order::improve order::edge_improve order::arrange} {
+        trace remove execution $name enter start_run
+    }
+    set past [lmap run $::runs {expr {[lindex $run 2] > [lindex $run 1] ? $run : [continue]}}]
+    set main [lmap run $::runs {expr {[lindex $run 1] == 6122 ? [lindex $run 2] : [continue]}}]
+    puts "share: [llength $::runs] runs, [llength $main] of them main runs of [tcl::mathfunc::min {*}$main] to [tcl::mathfunc::max {*}$main] columns, $::total columns in all"
+    list $code $past [expr {[llength $main] >= 98 && [llength $main] <= 106}] [expr {$::total <= 769000}]
+} -result {0 {} 1 1}
 
 finish_tests

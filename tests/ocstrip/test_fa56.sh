@@ -9,12 +9,6 @@ cell=ocs_case_fa56
 netlist=$root/tests/cases/cells/$cell/$cell.spice
 
 # Draw the two adders that share their inputs
-draw_case $cell "$netlist" "$work/build"
-if [[ $status -eq 0 ]]; then
-    check_views $cell "$build"
-    sed 's/^/    /' "$build/report/$cell.order" | head -12
-else
-    fail "$cell was not drawn"
-fi
+draw_and_check $cell "$netlist"
 
 finish

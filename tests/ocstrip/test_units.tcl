@@ -142,6 +142,19 @@ MN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=3
 
 # Netlist reader errors
 
+test netlist.error_instance_parameter {a parameter on a subcircuit instance is refused, because flattening would drop it} -body {
+    read_text {
+.subckt inv A Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+.subckt pair A Y VDD VSS
+x1 A m VDD VSS inv
+x2 m Y VDD VSS inv m=2
+.ends
+} pair
+} -returnCodes error -result {line 8: x2 sets m on subcircuit inv, which ocstrip does not apply}
+
 test netlist.error_unknown_model {an unknown model is named with its device} -body {
     read_text {
 .subckt unknown A Y VDD VSS

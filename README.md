@@ -9,7 +9,9 @@ On a machine with the tools below, these two commands are the whole set-up:
     make          # netlists, layouts, LEF and Verilog of every cell, under build/
     make test     # the project's tests, drc and lvs of the test cells, then signoff run signoff/ocstrip.toml
 
-`make test` fails when any test or either sign-off run fails. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only. `make views` copies the built views into cells/NAME/, where they are committed.
+`make test` fails when any test or any sign-off run fails. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only.
+
+ocs_case_cmp42e, an even 4-2 compressor of 76 transistors, is a hierarchical xschem schematic of three ocs_xnx2_1 and one ocs_mux2t_1 instance and a carry stage (COUT and CRY as AOI gates with inverters). `make cases` netlists it into build/cases/netlist with `views/netlist.sh CELL OUTDIR FOLDER`, and tests/cells/test_cmp42e_case.sh simulates that netlist in all 32 input states against its Verilog model and the plan's function. It is not routed yet, so tests/ocstrip/test_cmp42e.sh draws it as a listed miss, and its drc and lvs in signoff/cases.toml and its logic in signoff/cases_logic.toml (run by `make test` with `--only logic`) stand open in signoff/pending. `make views` copies the built views into cells/NAME/, where they are committed.
 
 Every target runs one Python, `$PYTHON_EXE` where it is set and python3 otherwise, and it must carry the klayout module. The tests pass with the system python3 (klayout 0.30.8) and with `$PYTHON_EXE` (klayout 0.30.12). Set `PYTHON=...` on the make command line to choose another. Every target also sets PDK=ihp-sg13g2 for the programs it starts, because the kit's ngspice and Magic set-up read PDK and the shell may name another kit.
 
@@ -20,10 +22,10 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/i
 | `signoff` | sign-off of every cell: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt |
 | Magic 8.3 | the synthesiser, GDS and LEF output |
 | xschem 3.4 | netlists from the schematics |
-| ngspice | the bench in benches/, run by `signoff` |
+| ngspice | the bench in benches/, run by `signoff`, and the compressor case's test |
 | Python 3 with the klayout module | the rule table, the row template and ladder tests |
 | pgrep (procps) | the test of ocstrip/run.sh under a signal |
-| tclsh 8.6, Icarus Verilog | unit tests and the Verilog check |
+| tclsh 8.6, Icarus Verilog | unit tests, the Verilog check and the compressor case's model |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ocstrip.toml` means the library is signed off. While rows stand in signoff/pending, the last line is `SIGNOFF OPEN`, and no release is cut. The `roadmap:` rows of that file list every cell, view, study item and fault of the plan that is not built yet.
 
@@ -46,9 +48,9 @@ You write the schematic in xschem with sg13_lv_nmos and sg13_lv_pmos, and cells/
 | layout | ocstrip/run.sh (Magic with ocstrip/*.tcl) | build/mag, build/gds, build/lef, build/report/NAME.order |
 | Verilog | views/verilog.tcl | build/verilog/NAME.v |
 
-The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. A second set of tries may also pair fingers anew, including a P and an N finger of different gate nets in one split column when their widths add to at most 1.90 um, as the halves of a transmission gate. Neighbouring fingers share their node whatever their widths, with the diffusion stepping between the two gates. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
+The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. A cell of more than one stage (a top-level instance of a hierarchical schematic, or a group of transistors joined through source and drain) also orders each kind of stage on its own, arranges and flips the stages for the fewest nets crossing each boundary, starts more runs from those arrangements and tries moves around each stage edge. A second set of tries may also pair fingers anew, including a P and an N finger of different gate nets in one split column when their widths add to at most 1.90 um, as the halves of a transmission gate. Neighbouring fingers share their node whatever their widths, with the diffusion stepping between the two gates. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
 
-Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. A gate takes its contact on any track where a poly pad keeps clear of diffusion, poly runs between neighbouring nodes where it fits, and a diffusion node is contacted only on the tracks its net's route takes. Each finger is placed near the gap between the bands or as far from it as one contact track allows, and every kept order is routed in both placements. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion over the best orders. When none routes, the closest is split: sites free of diffusion are added at the boundaries nearest the congestion, where poly can carry a net under the Metal1 of others. doc/routing.rst describes the model in full.
+Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. A gate takes its contact on any track where a poly pad keeps clear of diffusion, poly runs between neighbouring nodes where it fits, and a diffusion node is contacted only on the tracks its net's route takes. Each finger is placed near the gap between the bands or as far from it as one contact track allows, and every kept order is routed in both placements. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion over the best orders, and after one routes it tries only the narrower ones. When none routes, the closest is split: sites free of diffusion are added at the boundaries nearest the congestion, where poly can carry a net under the Metal1 of others. doc/routing.rst describes the model in full.
 
 Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the kit's sg13g2_tech_default.json, or from the row template in tech/template.tcl, whose numbers tests/tech/test_template.py compares with sg13g2_inv_1 in the kit's GDS and LEF. The template derives the edges of the two diffusion bands from the rule table, each as the tightest of the rules that bound it:
 
@@ -59,28 +61,28 @@ Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the k
 
 ### Limits
 
-A cell may fold into at most 96 fingers. The largest cells the project plans are 4-2 compressors of about 64 transistors, and the largest netlist of sg13g2_stdcell (sdfrbp_2) folds into 50 fingers, so the limit only stops a slip such as `w=200u` for 2.00u, or a width without a unit, which SPICE reads as metres. The count is made before any finger is built, and a hierarchy that flattens to more devices than the limit is refused before it is expanded.
+A cell may fold into at most 96 fingers. The largest cells the project plans are 4-2 compressors of 68 to 76 transistors (ocs_case_cmp42e has 76), and the largest netlist of sg13g2_stdcell (sdfrbp_2) folds into 50 fingers, so the limit only stops a slip such as `w=200u` for 2.00u, or a width without a unit, which SPICE reads as metres. The count is made before any finger is built, and a hierarchy that flattens to more devices than the limit is refused before it is expanded.
 
 Every search is bounded by a count, so that no netlist can keep Magic busy without end and the same netlist always gives the same layout:
 
 | Search | Bound |
 |---|---|
-| improvement runs | 49 in each of two sets, first without and then with new pairings, each set starting from the netlist's own order and 48 Euler tries from seed 4242 |
+| improvement runs | 49 in each of two sets, first without and then with new pairings, each set starting from the netlist's own order and 48 Euler tries from seed 4242, and one more in each set for each of up to 4 stage arrangements |
 | sweeps | 24 a run |
-| column scores | 300,000 for each set, shared equally as 6,122 a run, so a cell scores at most 599,956 |
+| column scores | 769,000 a cell: 40,000 for the stage search, 40,000 for the windowed moves at stage edges, 40,000 for the second search by overflow, and 649,000 for the improvement runs, 6,122 a run |
 | kept orders | 8 |
-| negotiation passes | 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes |
-| unsplit placements | each kept order near and then far, and a placement after the first is started only while at most 1,000,000 grid visits have been spent |
+| negotiation passes | 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes; a placement still gaining at its 30th pass goes on while each pass brings a new fewest count, up to 60 |
+| unsplit placements | each kept order near and then far, after one routes only the narrower ones, and a placement after the first is started only while at most 1,000,000 grid visits have been spent |
 | split placements | at most 2, each split in up to 6 rounds and at most 16 times |
 | grid visits | 2,000,000 for the whole cell |
 
-A run checks its share before it scores an order and stops when that order's columns would take it past 6,122, so it never scores more. A share smaller than the finger limit is refused, because the starting order of a run must fit in it.
+A run checks its share before it scores an order and stops when that order's columns would take it past 6,122, so it never scores more, and every other search checks its own part of the cell's count the same way. A share smaller than the finger limit is refused, because the starting order of a run must fit in it.
 
 A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops with status 1 and `ocstrip: worst_fingers: route: routing stopped at the limit of 2000000 grid visits`, and tests/ocstrip/test_worst.sh asserts that message. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
 
 ### Refused netlists
 
-A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: STAGE: message`, and nothing of that cell is left in build/. The netlist stage refuses an unknown model, a floating gate, a port with no device, a width below the kit's minimum, a number with a suffix other than SPICE's scale factors (t, g, meg, k, mil, m, u, n, p, f, each with an optional unit letter m), a device or a port named twice, a subcircuit defined twice, and a garbled or binary file. The fold stage refuses a cell past the finger limit and gives the count. Magic's log is kept in build/log/ocstrip.CELL.log only when the cell is built. Set OCS_DEBUG to have a failed run print the whole log.
+A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: STAGE: message`, and nothing of that cell is left in build/. The netlist stage refuses an unknown model, a floating gate, a port with no device, a width below the kit's minimum, a number with a suffix other than SPICE's scale factors (t, g, meg, k, mil, m, u, n, p, f, each with an optional unit letter m), a device or a port named twice, a subcircuit defined twice, a parameter on a subcircuit instance, and a garbled or binary file. The fold stage refuses a cell past the finger limit and gives the count. Magic's log is kept in build/log/ocstrip.CELL.log only when the cell is built. Set OCS_DEBUG to have a failed run print the whole log.
 
 ## Ladder benchmark
 
@@ -99,11 +101,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 929ced981ba0) took 6 min 25 s and ended with this summary:
+The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 30afa0b23847, with the stage ordering) took 9 min 4 s and ended with this summary:
 
-    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.44 over clean cells, break count the plan's on all 63 drawn, wall time 385 s
+    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.43 over clean cells, break count the plan's on all 63 drawn, wall time 544 s
 
-Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. Before fingers of unequal width shared diffusion and before split-gate columns, the run of the same day (sources fc8d457035a7) had the same 63 cells clean with a median ratio of 1.60 and widths that add to 1020 sites; these add to 914, and no cell is wider. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where only the order without split columns routed. Of the 63 clean cells, 45 have no break and no added site, and their median ratio is 1.40.
+Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The run before the stage ordering (sources 929ced981ba0, 6 min 25 s) had the same 63 cells clean with a median ratio of 1.44 and widths that add to 914 sites; these add to 905, ebufn_2 is 2 sites narrower and ebufn_4 7, and no cell is wider. Before fingers of unequal width shared diffusion and before split-gate columns (sources fc8d457035a7) the widths added to 1020. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where only the order without split columns routed. Of the 63 clean cells, 45 have no break, and their median ratio is 1.40.
 
 The ratio to the kit's hand layouts is a figure, not a bound, because the plan's pitch model cannot reach the kit's widths. Poly lines sit on the 0.48 um site grid, so a contacted node costs two sites (0.96 um), where the kit's hand cells place gates 0.51 um apart across a contact. The bound is the least width of the pitch model itself (1, 2 or 3 sites a boundary), found by the same exact search over pairings, orders and orientations as the break count. It stands open in signoff/pending (benchmark:ladder_width_floor) until the exact peer computes it.
 
