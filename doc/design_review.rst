@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30, a second review of the project as it ran (main at b7f06d8) added V1 to V8, the plan's third round, on large cells, added L1 to L5, and a review of the stage ordering that carries out L3 to L5 added W1 to W10. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30, a second review of the project as it ran (main at b7f06d8) added V1 to V8, the plan's third round, on large cells, added L1 to L5, and a review of the stage ordering that carries out L3 to L5 added W1 to W10, and a review of the poly wires without pads, the rail channels and the new crossing count added C1 to C9. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
 
 Summary
 -------
@@ -114,7 +114,7 @@ Summary
      - An overflow of 0 does not predict that an order routes
      - weakens a result
      - open
-     - doc/routing.rst states the count as a necessary condition (roadmap:ocstrip:overflow_model)
+     - doc/routing.rst states the count as a necessary condition and gives the share of orders of overflow 0 that route (benchmark:overflow_model)
    * - R21
      - The routing error claimed both placements of every order when half the visits cut them short
      - weakens a result
@@ -208,13 +208,13 @@ Summary
    * - L1
      - Poly channels along the rails cannot pass full-band fingers
      - breaks a figure
-     - open
-     - the rail-channel work that follows the stage ordering
+     - fixed
+     - channel.near_073_open, channel.near_074_closed, channel.grid_073, channel.grid_074, channel.only_way, channel.closed_no_way and channel.count_middle_closed in tests/ocstrip/test_channels.tcl; ``signoff`` drc and lvs on the ladder's 63 cells
    * - L2
      - A pin on the net's own track wire blocks six nodes, not fewer
      - blocks sign-off if missed
-     - open
-     - the crossing-count work that follows the stage ordering; pins stay the 2 by 2 block
+     - fixed
+     - pins stay the 2 by 2 block and the crossing count takes them in: pins.counted and pins.roomiest in tests/ocstrip/test_channels.tcl
    * - L3
      - Overflow first needs a second search, and breaks still rank before width
      - breaks a figure
@@ -280,6 +280,51 @@ Summary
      - minor
      - fixed
      - netlist.error_instance_parameter in tests/ocstrip/test_units.tcl
+   * - C1
+     - A gate net claims the free channel node under its own gate, so no channel passes another net's gate
+     - breaks a requirement
+     - fixed
+     - channel.gate_keeps_free_node in tests/ocstrip/test_channels.tcl
+   * - C2
+     - A channel wire and a wire on the next track lie 0.105 um apart, under Gat_b
+     - blocks sign-off if missed
+     - fixed
+     - channel.partner_shadow in tests/ocstrip/test_channels.tcl; ``signoff`` drc on the ladder
+   * - C3
+     - A gate stub is drawn to a channel node that is not the gate's terminal (sg13g2_slgcp_1 failed drc and lvs)
+     - blocks sign-off if missed
+     - fixed
+     - draw.stub_only_at_terminals in tests/ocstrip/test_channels.tcl; sg13g2_slgcp_1 clean on the ladder
+   * - C4
+     - A pin is charged two tracks at each site where the net already holds one, or its join holds both
+     - breaks a figure
+     - fixed
+     - pins.on_own_join, pins.exceed and pins.roomiest in tests/ocstrip/test_channels.tcl
+   * - C5
+     - The channel count disagrees with the router in both directions
+     - breaks a requirement
+     - open
+     - benchmark:overflow_model in signoff/pending
+   * - C6
+     - A join's height is taken from one finger of a contacted shared node
+     - minor
+     - open
+     - benchmark:overflow_model in signoff/pending
+   * - C7
+     - Planted drawing and routing faults pass the tests
+     - blocks sign-off if missed
+     - fixed in part
+     - draw.stub_only_at_terminals and channel.partner_shadow; a drawn shadow case and a stub check over the channel rows are not written
+   * - C8
+     - Planted count faults pass the tests
+     - minor
+     - fixed in part
+     - pins.listed; an end-to-end count with an open channel, a far-only join and a split column in an open run are not written
+   * - C9
+     - Statements contradicted by the cases (the count, dlhr_1's cause, a placeholder in signoff/pending, the pin hand count)
+     - wrong statement
+     - fixed
+     - doc/routing.rst, signoff/pending and tests/ocstrip/test_channels.tcl as corrected
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -389,7 +434,7 @@ R19 Cells that still do not route
    The review's runs left sg13g2_mux4_1 (26 transistors), dllr_1 (24), dfrbpq_1 (32), sdfrbpq_1 (42) and ocs_case_fa56 (56) unrouted. The ladder in reports/ladder.csv gives the current list, and each one stands in signoff/pending with its cause. Diffusion shared between fingers of unequal width and split-gate columns, both built in the cell width work, lowered the flip-flops' break counts but did not make them route.
 
 R20 Overflow as a predictor
-   Every kept order of ocs_case_fa28 scored an overflow of 1. Ranked by overflow first, eight orders with an overflow of 0 were found, and all 16 of their unsplit routings failed with 6 to 23 shared nodes. The count leaves out the pins, and it takes a join as five tracks, while a far 0.74 um N finger holds a contact only on track 1, so its join spans six. doc/routing.rst now calls the count a necessary condition. A count that predicts routing is open (roadmap:ocstrip:overflow_model).
+   Every kept order of ocs_case_fa28 scored an overflow of 1. Ranked by overflow first, eight orders with an overflow of 0 were found, and all 16 of their unsplit routings failed with 6 to 23 shared nodes. The count leaves out the pins, and it takes a join as five tracks, while a far 0.74 um N finger holds a contact only on track 1, so its join spans six. doc/routing.rst now calls the count a necessary condition. The count now takes in pins, each placement's joins and the rail channels, and the share of kept orders of overflow 0 that route unsplit stayed at about 62% (170 of 278, against 171 of 276 before), so a count that predicts routing is still open (benchmark:overflow_model).
 
 R21 Placements tried
    The first phase stops at half of the grid visits, so sg13g2_mux4_1 had 8 near and 4 far orders routed, while the message said both placements of all eight. The message now gives the number of placements tried and, when a net finds no path, names it.
@@ -455,7 +500,13 @@ V8 PDK
 Third round: large cells
 ------------------------
 
-The plan's review of its large-cell section found L1 to L5 on main at b7f06d8. The stage ordering carries out L3 to L5. L1 and L2 belong to the work on rail channels, poly wires and the crossing count that follows it.
+The plan's review of its large-cell section found L1 to L5 on main at b7f06d8. The stage ordering carries out L3 to L5, and the work on poly wires, rail channels and the crossing count that followed it L1 and L2.
+
+L1 Rail channels
+   A rail channel lies at 0.285 um and at 3.495 um, Gat_d from the ties, from the rule table and the row template. In a gate column it passes another net only where the gate's poly with its end cap ends Gat_b from the wire, so a near N finger of 0.73 um (starting at 0.71 um) leaves it open and one of 0.74 um closes it, and the crossing count takes each channel site by site. A net whose two gates sit either side of a site with every Metal1 node barred joins through the channel under a 0.73 um finger and finds no path under a 0.74 um one. ocs_case_fa28's 0.74 and 1.12 um fingers close both channels, as the review found.
+
+L2 Pins
+   Pins stay the 2 by 2 block. The crossing count now places each signal pin's two tracks at two neighbouring sites along its net, where they leave the most room, and the hand count of five inputs across a joined output rises from 2 to 6 with a pin on the output.
 
 L3 Overflow first
    When the best order overflows, a second search ranks crossing overflow, then sites, then breaks (order::ranked and order::compare_by), from the 4 best distinct orders by overflow and the stage arrangements. Put first, its orders made ocs_case_fa28 fail: its orders of overflow 0 (4 breaks, 29 sites) kept shared nodes after 13 splits, while its orders of overflow 1 (2 breaks, 27 sites) route after 7. The kept orders therefore alternate between the two rankings with the main one first, and the adder is drawn in 43 sites after 7 splits, as before. The ranking is tested with (3 breaks, 0, 30 sites) and (4, 0, 28) in both list orders.
@@ -500,6 +551,35 @@ W9 Windowed moves start
 
 W10 Instance parameters
    Case: ``x2 ... nd m=2`` flattened to the devices of one instance. The netlist reader now refuses a parameter on an instance line.
+
+Review of the poly wires and rail channels
+------------------------------------------
+
+A review session that had no part in the change read the diff of ocstrip/ and of the tests, the plan's large-cell section and L1 and L2, and ran tclsh cases and drawn cells judged with ``signoff run --only drc,lvs``. By an error in its brief, it again did not have the work order's own text, and judged the change against the plan, the review and the rows that signoff/pending quotes. It did not check abutment, lef, pex, antennas, fa28 drawn, fa56, the compressor case or the scan flip-flops.
+
+C1 Free channel nodes claimed
+   Case: three inverters A, B, A with B's N finger at 0.73 um; B's route held the unowned channel node under its own gate, because route::join_gates added every candidate of a gate terminal to the tree, and A, barred from Metal1 at B's site, clashed there. Fix: only the nodes fixed to the net join its tree; the drawing carries the gate's poly to a channel node only where the route runs through it.
+
+C2 Channel and track 0
+   Case: with C1 fixed, a forced routing put A in the low channel and B's poly on track 0 of the same column, 0.105 um apart, and ``signoff`` drc failed Gat.b. Fix: each channel node and the node of the next track in its column are partners, and a net's drawn poly at one shades the other; a net drawn at both gets poly between them (draw::channel_fills), so it leaves no notch.
+
+C3 Stub across diffusion
+   Case: sg13g2_slgcp_1's CLKb ran through the channel node under its own P-only gate at site 13, which stands on CLKbb's N contact, and the drawing carried the gate's poly from 0.285 to 1.73 um across that diffusion (drc Act.c, Cnt.f, Gat.b, Cnt.d and an extra nmos in lvs). Fix: draw::gate_stub draws only to the gate's terminals. The cell is now clean (41 sites after 8 splits in the last ladder run, see C4 and signoff/pending).
+
+C4 Pin charge
+   Case: the count charged each pin two tracks at both of its sites, where the net's own wire holds one and its join both; sg13g2_dlhr_1 drew in 28 sites without pins in the count and 30 with them. Fix: one track at each site, none at the net's own join.
+
+C5 Channel count against the router
+   Case: the count gave channels at boundaries where the router could not use them (C1), and none where a net entered from its own closed gate or from a contactable track-0 node. Open: the count still takes only gate-to-gate use, and benchmark:overflow_model stands.
+
+C6 Join height at a shared node
+   Case: two fingers of different widths sharing a contacted output in the far placement; the count took the tracks of one finger and gave 3 free where the layout leaves 4, depending on the order. Open.
+
+C7 and C8 Planted faults
+   Of 11 planted drawing, routing and count faults, the reviewer found 7 passing every test. The stub fix and the shadow of a channel now have tests, and the pin list has one; the others stand as listed in the summary.
+
+C9 Statements
+   doc/routing.rst, the dlhr_1 row and a placeholder in signoff/pending and the pin hand count of the test were corrected.
 
 Findings of this project's own runs
 -----------------------------------

@@ -6,7 +6,9 @@ ocstrip routes a cell in one 3.78 um row with Metal1 and GatPoly only, using Con
 Grid
 ----
 
-Metal1 nodes sit at every site centre (0.48 um pitch) on nine tracks from 0.52 um to 3.24 um, 0.34 um apart. The outer tracks keep M1.e from the rails. A poly node sits at a site centre and track where a 0.30 um square pad keeps Gat_d (0.07 um) from every diffusion, so its contact cut keeps Cnt_e as well. The test uses the square measure, which is never looser than the deck's.
+Metal1 nodes sit at every site centre (0.48 um pitch) on nine tracks from 0.52 um to 3.24 um, 0.34 um apart. The outer tracks keep M1.e from the rails. A poly node sits at a site centre and track where a bare 0.13 um wire keeps Gat_d (0.07 um) from every diffusion. It is contactable, and a Metal1 node reaches it through a gate contact, only where a 0.30 um square pad keeps Gat_d as well, so that the contact cut keeps Cnt_e. A pad is drawn only where a contact sits. The tests use the square measure, which is never looser than the deck's.
+
+Two more rows of poly nodes run along the rails, outside the Metal1 tracks, as the kit's own cells carry poly there. The channel below the N band lies at 0.285 um, where a wire keeps Gat_d from the substrate tie (which ends at 0.15 um), and the channel above the P band at 3.495 um, Gat_d below the well tie (which starts at 3.63 um). place::derive takes both from the rule table and the row template. A channel node takes no contact. In a gate column it passes another net where the gate's poly, with its end cap (Gat_c), ends Gat_b from the wire, so an N finger must start at 0.71 um or higher for the low channel and a P finger end at 3.07 um or lower for the high one: a 0.73 um N finger placed near starts at 0.71 um and leaves the channel open, and a 0.74 um one starts at 0.70 um and closes it (review L1). Where the gate's own poly, carried down or up to the channel, keeps Gat_d from diffusion, the channel node is also a terminal of that gate, and a gate that closes the channel keeps the node for its own net. A free channel node joins the gate's net only where its route runs through it, and the drawing carries the gate's poly to a node of the column only where that node is one of the gate's terminals. A channel node lies 0.235 um or less from the node of the next track in its column, closer than Gat_b for two wires, so a net's drawn poly at one shades the other, and a net drawn at both gets poly between them. A split column has no channel node.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +18,9 @@ Metal1 nodes sit at every site centre (0.48 um pitch) on nine tracks from 0.52 u
    * - Gate contact
      - any poly node of a gate's column, inside the drawn gate or on poly carried past its end cap, so a narrow finger leaves room in its own band
    * - Poly wire (0.13 um)
-     - between neighbouring poly nodes where the wire keeps Gat_d from diffusion, never from one gate to a gate of another net
+     - between neighbouring poly nodes, including the rail channels, where the wire keeps Gat_d from diffusion, never from one gate to a gate of another net
+   * - Poly node
+     - where a bare wire keeps Gat_d from diffusion; a contact and its pad only where the pad keeps Gat_d too
    * - Diffusion contact
      - on the tracks that the net's route takes at a contact site; a site is given at each end, each break and each shared node with more than two uses, and a shared node of a series stack has none
    * - Metal1 across diffusion
@@ -82,9 +86,9 @@ Orders are compared on breaks, then crossing overflow, then width in sites, then
    * - a split column
      - 3 (its two gate contacts and the track between them)
 
-Neighbouring columns of one gate net are joined by poly and take no track; a split column's gate nets are not counted as joined. An order that overflows is therefore replaced by another before any site is added, because an added site beside a joined output gives no track (review R14).
+Neighbouring columns of one gate net are joined by poly and take no track; a split column's gate nets are not counted as joined. A join takes the tracks from the N finger's highest contact track to the P finger's lowest, which depend on both fingers' widths and on the placement, and the count is made for the near and the far placement and the lower is kept (with the kit's widths the far joins are never shorter). Each signal pin's block of two tracks at two neighbouring sites goes to the boundary along its net with the most room, the first of equals, in the order of the ports. The net's own wire holds one of the two tracks at each site, so the pin takes one more at each, and none at a site of the net's own join. Each rail channel adds one to the room at a boundary where it is open at both sites and its open run holds a gate column on both sides. The count takes a gate as the only way into a channel, while the router may also enter one from a track node next to it (review C5). An order that overflows is therefore replaced by another before any site is added, because an added site beside a joined output gives no track (review R14).
 
-The count is a necessary condition, not a sufficient one. It leaves out the pins, and it takes a join as the near placement's five tracks, while a far finger of 0.74 um joins across six. In the review of this model, every kept order of the 28-transistor adder (tests/cases/cells/ocs_case_fa28) had an overflow of 1, and none of them routed unsplit.
+The count is a necessary condition, not a sufficient one. Over the ladder's netlists, 170 of the 278 kept orders of overflow 0 route unsplit in one of the two placements, and 6 of the 70 that overflow. Before pins, each placement's joins and the rail channels were counted, and before poly wires without pads and the channels were routed, it was 171 of 276 and none of 74 (tclsh runs of the ordering and of route::run on each kept order, 2026-12-20, on main at 3cfe26b and on the change that added them, before its review fixes C1, C2 and C4).
 
 Stage ordering
 --------------

@@ -22,8 +22,7 @@ proc draw::node_xy {node} {
     if {[dict exists $pads $node]} {
         return [list $x [dict get $pads $node]]
     }
-    set y [lindex [place::get tracks] [lindex $parts 2]]
-    return [list $x $y]
+    return [list $x [place::poly_y [lindex $parts 2]]]
 }
 
 # Template shapes: wells, ties, rails
@@ -133,9 +132,8 @@ proc draw::shapes {layout result} {
             set highY [expr {max($y0, $y1)}]
             if {$layerFrom eq "p"} {
                 # on the track, with a jog at a split column's contact that lies off it
-                set tracks [place::get tracks]
-                set trackFrom [lindex $tracks [lindex [split $from ,] 2]]
-                set trackTo [lindex $tracks [lindex [split $to ,] 2]]
+                set trackFrom [place::poly_y [lindex [split $from ,] 2]]
+                set trackTo [place::poly_y [lindex [split $to ,] 2]]
                 lappend shapes [rect poly [expr {$lowX - $halfGate}] [expr {min($trackFrom, $trackTo) - $halfGate}] \
                     [expr {$highX + $halfGate}] [expr {max($trackFrom, $trackTo) + $halfGate}] $net]
                 foreach {x y track} [list $x0 $y0 $trackFrom $x1 $y1 $trackTo] {
@@ -149,7 +147,7 @@ proc draw::shapes {layout result} {
                 lappend shapes [rect m1 [expr {$lowX - $half}] [expr {$lowY - $half}] [expr {$highX + $half}] [expr {$highY + $half}] $net]
             }
         }
-        lappend shapes {*}[pad_fills $route $net]
+        lappend shapes {*}[pad_fills $route $net] {*}[channel_fills $route $net]
         set pin [dict get $route pin]
         if {$pin ne ""} {
             set members [route::block_nodes $pin]
@@ -217,11 +215,38 @@ proc draw::pad_fills {route net} {
     return $shapes
 }
 
+# Poly between a net's rail channel node and its node on the next track of the same column
+# The two lie closer than Gat_b, so two shapes of one net there would leave a notch.
+proc draw::channel_fills {route net} {
+    set rows [llength [place::get tracks]]
+    set half [expr {[place::get poly] / 2.0}]
+    set nodes [lsort -unique [concat {*}[dict get $route edges]]]
+    set shapes {}
+    foreach node $nodes {
+        lassign [split $node ,] layer c k
+        if {$layer ne "p" || ($k != -1 && $k != $rows)} {
+            continue
+        }
+        set partner "p,$c,[expr {$k < 0 ? 0 : $rows - 1}]"
+        if {$partner in $nodes} {
+            lassign [node_xy $node] x y
+            lassign [node_xy $partner] x1 y1
+            lappend shapes [rect poly [expr {$x - $half}] [expr {min($y, $y1) - $half}] [expr {$x + $half}] [expr {max($y, $y1) + $half}] $net]
+        }
+    }
+    return $shapes
+}
+
 # Poly from a gate column's drawn gate to a node of that column outside it
+# Only a node that is a terminal of the gate gets it: the gate's own net may pass through a rail
+# channel node of the column where poly down to the gate would cross diffusion.
 proc draw::gate_stub {layout node net} {
     lassign [split $node ,] layer c k
     foreach poly [dict get $layout polys] {
         if {[dict get $poly site] != $c || [dict get $poly net] ne $net} {
+            continue
+        }
+        if {$node ni [dict get $layout poly terminals [dict get $poly key]]} {
             continue
         }
         lassign [node_xy $node] x y

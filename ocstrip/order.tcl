@@ -17,9 +17,14 @@ namespace eval order {
     variable stageTries 6
     variable window 3
     variable arrangements 4
-    # oriented copies of fingers, so that a score does not copy each finger again
+    # oriented copies of fingers, so that a score does not copy each finger again, and the
+    # tracks that a join takes for each pair of widths and placement
     variable turned
     array set turned {}
+    variable joinTracks
+    array set joinTracks {}
+    variable channelOpen
+    array set channelOpen {}
 }
 
 # Pair P and N fingers that share a gate net
@@ -83,6 +88,7 @@ proc order::gate_nets {column} {
 }
 
 # Count terminals of each net to tell shared nodes that need a contact
+# The key " pins", which no net name can take, lists the signal ports for the crossing count.
 proc order::net_uses {fingers ports} {
     set uses [dict create]
     foreach finger $fingers {
@@ -93,6 +99,7 @@ proc order::net_uses {fingers ports} {
     foreach port $ports {
         dict incr uses $port 2
     }
+    dict set uses " pins" [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
     return $uses
 }
 
@@ -214,19 +221,18 @@ proc order::score {columns uses} {
 }
 
 # Nets that must cross each site boundary in Metal1, beyond the tracks that the sites beside it
-# leave free
+# leave free, in the better of the two finger placements
 # A gate contact takes one track and a diffusion contact one more, a supply contact also the
-# track beside its rail, and a net joined from N to P diffusion at one site the tracks between.
-# Neighbouring columns of one gate net join by poly and take no track.
+# track beside its rail, and a net joined from N to P diffusion at one site the tracks between its
+# two contacts, which depend on the placement and the fingers' widths. Each signal pin takes two
+# tracks at two neighbouring sites along its net, where they leave the most room. Neighbouring
+# columns of one gate net join by poly and take no track.
 proc order::overflow {columns positions uses} {
     variable limits
     if {![info exists limits]} {
-        set tracks [llength [place::get tracks]]
-        set limits [dict create tracks $tracks \
-            join [expr {[lindex [place::get bands p tracks] 0] - [lindex [place::get bands n tracks] end] + 1}]]
+        set limits [dict create tracks [llength [place::get tracks]]]
     }
     set tracks [dict get $limits tracks]
-    set join [dict get $limits join]
     set blocked [dict create]
     set contacts [dict create]
     set terminals [dict create]
@@ -251,50 +257,64 @@ proc order::overflow {columns positions uses} {
             set finger [dict get $column $type]
             if {$finger ne ""} {
                 set left [dict get $finger left]
+                set w [dict get $finger w]
                 if {$beforeX eq ""} {
-                    dict lappend contacts [expr {$x - 1}] [list $type $left]
+                    dict lappend contacts [expr {$x - 1}] [list $type $left $w]
                 } elseif {$beforeIndex == $index - 1 && $beforeRight eq $left} {
                     if {[dict get $uses $left] > 2} {
-                        dict lappend contacts [expr {$beforeX + 1}] [list $type $left]
+                        dict lappend contacts [expr {$beforeX + 1}] [list $type $left $w]
                     }
                 } else {
-                    dict lappend contacts [expr {$beforeX + 1}] [list $type $beforeRight]
-                    dict lappend contacts [expr {$x - 1}] [list $type $left]
+                    dict lappend contacts [expr {$beforeX + 1}] [list $type $beforeRight $beforeW]
+                    dict lappend contacts [expr {$x - 1}] [list $type $left $w]
                 }
                 set beforeX $x
                 set beforeIndex $index
                 set beforeRight [dict get $finger right]
+                set beforeW $w
             }
             incr index
         }
         if {$beforeX ne ""} {
-            dict lappend contacts [expr {$beforeX + 1}] [list $type $beforeRight]
+            dict lappend contacts [expr {$beforeX + 1}] [list $type $beforeRight $beforeW]
         }
     }
+
+    # joins take the tracks between the two contacts, which differ between the placements
+    set joins {}
+    set joined [dict create]
     dict for {x list} $contacts {
-        set seen {}
+        set seen [dict create]
         foreach item $list {
-            lassign $item type net
+            lassign $item type net w
             dict lappend terminals $net [list $x ""]
             if {$net eq "VDD" || $net eq "VSS"} {
                 dict incr blocked $x 2
-            } elseif {$net in $seen} {
-                dict incr blocked $x [expr {$join - 1}]
+            } elseif {[dict exists $seen $net]} {
+                lassign [dict get $seen $net] otherType otherW
+                if {$otherType ne $type} {
+                    lappend joins $x [expr {$type eq "n" ? $w : $otherW}] [expr {$type eq "p" ? $w : $otherW}]
+                    dict lappend joined $net $x
+                } else {
+                    dict incr blocked $x
+                }
             } else {
                 dict incr blocked $x
+                dict set seen $net [list $type $w]
             }
-            lappend seen $net
         }
     }
 
     # demand at the boundary after each site, as a running sum of starts and ends
     set width [expr {[lindex $positions end] + 2}]
     set change [lrepeat [expr {$width + 1}] 0]
+    set spans [dict create]
     dict for {net list} $terminals {
         if {$net in {VDD VSS}} {
             continue
         }
         set list [lsort -integer -index 0 $list]
+        dict set spans $net [list [lindex $list 0 0] [lindex $list end 0]]
         set last [lindex $list 0]
         foreach item [lrange $list 1 end] {
             lassign $last a aColumn
@@ -307,22 +327,122 @@ proc order::overflow {columns positions uses} {
             lset change $b [expr {[lindex $change $b] - 1}]
         }
     }
-    set free [lrepeat [expr {$width + 1}] $tracks]
-    dict for {x count} $blocked {
-        lset free $x [expr {$tracks - $count}]
+    set least ""
+    foreach mode {near far} {
+        set taken $blocked
+        foreach {x wN wP} $joins {
+            dict incr taken $x [expr {[join_tracks $wN $wP $mode] - 1}]
+        }
+        set free [lrepeat [expr {$width + 1}] $tracks]
+        dict for {x count} $taken {
+            lset free $x [expr {$tracks - $count}]
+        }
+        set free [pin_blocks $free $spans $uses $width $joined]
+        set channels [rail_channels $columns $positions $width $mode]
+        set overflow 0
+        set demand 0
+        for {set s 0} {$s < $width} {incr s} {
+            incr demand [lindex $change $s]
+            if {$demand > 0} {
+                set room [expr {min([lindex $free $s], [lindex $free [expr {$s + 1}]]) + [lindex $channels $s]}]
+                if {$demand > $room} {
+                    incr overflow [expr {$demand - $room}]
+                }
+            }
+        }
+        if {$least eq "" || $overflow < $least} {
+            set least $overflow
+        }
     }
-    set overflow 0
-    set demand 0
-    for {set s 0} {$s < $width} {incr s} {
-        incr demand [lindex $change $s]
-        if {$demand > 0} {
-            set room [expr {min([lindex $free $s], [lindex $free [expr {$s + 1}]])}]
-            if {$demand > $room} {
-                incr overflow [expr {$demand - $room}]
+    return $least
+}
+
+# Rail channels that can carry a net across the boundary after each site: the channel below the N
+# band and the one above the P band each pass every site but a split column and a gate column
+# whose finger in their row comes too near them, and a run of open sites counts at a boundary only
+# where it holds a gate column on both sides, because a net enters the channel from a gate
+proc order::rail_channels {columns positions width mode} {
+    variable channelOpen
+    set gateSites [dict create]
+    foreach x $positions {
+        dict set gateSites $x 1
+    }
+    set result [lrepeat $width 0]
+    foreach type {n p} {
+        set open [lrepeat [expr {$width + 1}] 1]
+        foreach column $columns x $positions {
+            set finger [dict get $column $type]
+            if {[dict exists $column split]} {
+                lset open $x 0
+            } elseif {$finger ne ""} {
+                set key "$type [dict get $finger w] $mode"
+                if {![info exists channelOpen($key)]} {
+                    set channelOpen($key) [place::channel_open $type [place::finger_span $type [dict get $finger w] $mode]]
+                }
+                lset open $x $channelOpen($key)
+            }
+        }
+
+        # gate columns of the open run, seen from each side of each boundary
+        set left [lrepeat [expr {$width + 1}] 0]
+        set seen 0
+        for {set x 0} {$x <= $width} {incr x} {
+            set seen [expr {[lindex $open $x] && ($seen || [dict exists $gateSites $x])}]
+            lset left $x $seen
+        }
+        set seen 0
+        for {set x $width} {$x >= 0} {incr x -1} {
+            set seen [expr {[lindex $open $x] && ($seen || [dict exists $gateSites $x])}]
+            if {$x > 0 && $seen && [lindex $left [expr {$x - 1}]]} {
+                lset result [expr {$x - 1}] [expr {[lindex $result [expr {$x - 1}]] + 1}]
             }
         }
     }
-    return $overflow
+    return $result
+}
+
+# Tracks from an N finger's highest contact track to a P finger's lowest, both ends counted
+proc order::join_tracks {wN wP mode} {
+    variable joinTracks
+    set key "$wN $wP $mode"
+    if {![info exists joinTracks($key)]} {
+        set low [lindex [place::contact_tracks [place::finger_span n $wN $mode]] end]
+        set high [lindex [place::contact_tracks [place::finger_span p $wP $mode]] 0]
+        set joinTracks($key) [expr {$high - $low + 1}]
+    }
+    return $joinTracks($key)
+}
+
+# Free tracks at each site once each signal pin takes its block of two tracks at two neighbouring
+# sites along its net, where they leave the most room; pins are placed in the order of the ports
+# The net's own wire holds one of the two tracks at each site, and its join at a site holds both.
+proc order::pin_blocks {free spans uses width {joined {}}} {
+    if {![dict exists $uses " pins"]} {
+        return $free
+    }
+    foreach net [dict get $uses " pins"] {
+        if {![dict exists $spans $net]} {
+            continue
+        }
+        lassign [dict get $spans $net] first last
+        set best ""
+        for {set s [expr {max(0, $first - 1)}]} {$s <= min($last, $width - 2)} {incr s} {
+            set room [expr {min([lindex $free $s], [lindex $free [expr {$s + 1}]])}]
+            if {$best eq "" || $room > [lindex $best 0]} {
+                set best [list $room $s]
+            }
+        }
+        if {$best ne ""} {
+            set s [lindex $best 1]
+            set sites [expr {[dict exists $joined $net] ? [dict get $joined $net] : {}}]
+            foreach x [list $s [expr {$s + 1}]] {
+                if {$x ni $sites} {
+                    lset free $x [expr {[lindex $free $x] - 1}]
+                }
+            }
+        }
+    }
+    return $free
 }
 
 # A score ranked for a search: breaks first, or crossing overflow, then sites, then breaks

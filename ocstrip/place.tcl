@@ -105,7 +105,15 @@ proc place::derive {} {
     set split [dict create clear $clear stack $stack \
         limit [expr {[dict get $bands p high] - [dict get $bands n low] - 2 * $clear - $stack}]]
 
-    set grid [dict create site $site pitch $pitch tracks $tracks gateRow $gateRow gateY $gateY \
+    # poly channels along the rails, outside the Metal1 tracks: a wire keeps Gat_d from the tie
+    # beside its rail, and passes a gate of another net whose poly ends Gat_b from it (L1)
+    set half [expr {[rule Gat_a] / 2.0}]
+    set channels [dict create \
+        low [snap_up [expr {[row tie_sub_top] + [rule Gat_d] + $half}]] \
+        high [snap_down [expr {[row tie_well_bottom] - [rule Gat_d] - $half}]] \
+        clear [expr {$half + [rule Gat_b] + [rule Gat_c]}]]
+
+    set grid [dict create site $site pitch $pitch tracks $tracks gateRow $gateRow gateY $gateY channels $channels \
         bands $bands nudge $nudge steps $steps cut $cut pad $pad enclose $enclose overhang $overhang split $split \
         metal [rule M1_a] metalPad [expr {$cut + [rule M1_c1]}] \
         poly [rule Gat_a] endcap [rule Gat_c]]
@@ -115,6 +123,28 @@ proc place::derive {} {
 proc place::get {args} {
     variable grid
     return [dict get $grid {*}$args]
+}
+
+# Height of a poly row: a Metal1 track, or a rail channel below track 0 (row -1) or above the last
+proc place::poly_y {k} {
+    set tracks [get tracks]
+    if {$k < 0} {
+        return [get channels low]
+    }
+    if {$k >= [llength $tracks]} {
+        return [get channels high]
+    }
+    return [lindex $tracks $k]
+}
+
+# Whether a rail channel passes a gate column of another net: its finger in the channel's row must
+# start at least channels clear above the low channel, or end as far below the high one
+proc place::channel_open {type span} {
+    lassign $span low high
+    if {$type eq "n"} {
+        return [expr {$low >= [get channels low] + [get channels clear] - 1e-9}]
+    }
+    return [expr {$high <= [get channels high] - [get channels clear] + 1e-9}]
 }
 
 # Widest finger each row takes
@@ -581,6 +611,12 @@ proc place::box_gaps {a b} {
     return [list [expr {max($bx0 - $ax1, $ax0 - $bx1)}] [expr {max($by0 - $ay1, $ay0 - $by1)}]]
 }
 
+# Whether two poly boxes of different nets keep Gat_b, by the square measure
+proc place::poly_spaced {a b} {
+    lassign [box_gaps $a $b] dx dy
+    return [expr {$dx >= [rule Gat_b] - 1e-9 || $dy >= [rule Gat_b] - 1e-9}]
+}
+
 # Whether a poly box keeps Gat_d from every diffusion
 # Both gaps must fall short for a violation, which is the square measure and never looser than
 # the Euclidean one of the deck.
@@ -623,6 +659,7 @@ proc place::poly_grid {layout} {
     set nodes [dict create]
     set terminals [dict create]
     set pads [dict create]
+    set contactable [dict create]
     set blocked [dict create]
     set reach [expr {[rule M1_a] + [rule M1_b]}]
     dict for {c halves} $splitSites {
@@ -636,6 +673,7 @@ proc place::poly_grid {layout} {
                 error "the gate contact of net $net in the split column at site $c is closer than Gat_d to diffusion"
             }
             dict set nodes "p,$c,$k" $net
+            dict set contactable "p,$c,$k" 1
             dict set pads "p,$c,$k" $y
             dict set terminals [dict get $poly key] [list "p,$c,$k"]
             set j 0
@@ -649,7 +687,8 @@ proc place::poly_grid {layout} {
         }
     }
 
-    # contactable nodes: a pad keeps Gat_d, so its cut keeps Cnt_e, from every diffusion
+    # nodes where a wire keeps Gat_d from every diffusion, contactable where a pad does, so that
+    # its cut keeps Cnt_e as well; a pad is drawn only where a contact sits
     for {set c 0} {$c < $width} {incr c} {
         if {[dict exists $splitSites $c]} {
             continue
@@ -657,8 +696,8 @@ proc place::poly_grid {layout} {
         set x [expr {$site * ($c + 0.5)}]
         set k 0
         foreach y $tracks {
-            set box [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
-            if {[poly_clear $box $boxes]} {
+            set wire [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+            if {[poly_clear $wire $boxes]} {
                 set owner ""
                 if {[dict exists $gates $c]} {
                     # a gate's node outside the gate needs clear poly back to the gate
@@ -675,8 +714,50 @@ proc place::poly_grid {layout} {
                     dict lappend terminals [dict get $gate key] "p,$c,$k"
                 }
                 dict set nodes "p,$c,$k" $owner
+                set box [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
+                if {[poly_clear $box $boxes]} {
+                    dict set contactable "p,$c,$k" 1
+                }
             }
             incr k
+        }
+    }
+
+    # rail channels: a node below the first track and one above the last in every column but a
+    # split one; another net's gate is passed where its poly ends Gat_b from the wire, and a gate
+    # reaches the channel where its poly carried there keeps Gat_d from diffusion
+    set rows [llength $tracks]
+    set passLow [expr {[get channels low] + $half + [rule Gat_b]}]
+    set passHigh [expr {[get channels high] - $half - [rule Gat_b]}]
+    for {set c 0} {$c < $width} {incr c} {
+        if {[dict exists $splitSites $c]} {
+            continue
+        }
+        set x [expr {$site * ($c + 0.5)}]
+        foreach k [list -1 $rows] {
+            set y [poly_y $k]
+            if {![poly_clear [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]] $boxes]} {
+                continue
+            }
+            set owner ""
+            if {[dict exists $gates $c]} {
+                set gate [dict get $gates $c]
+                set y0 [dict get $gate y0]
+                set y1 [dict get $gate y1]
+                set passes [expr {$k < 0 ? $y0 >= $passLow - 1e-9 : $y1 <= $passHigh + 1e-9}]
+                set stub [expr {$k < 0 ? [list $y $y0] : [list $y1 $y]}]
+                set joins [poly_clear [list [expr {$x - $half}] [lindex $stub 0] [expr {$x + $half}] [lindex $stub 1]] $boxes]
+                if {!$passes && !$joins} {
+                    continue
+                }
+                if {!$passes} {
+                    set owner [dict get $gate net]
+                }
+                if {$joins} {
+                    dict lappend terminals [dict get $gate key] "p,$c,$k"
+                }
+            }
+            dict set nodes "p,$c,$k" $owner
         }
     }
 
@@ -688,10 +769,10 @@ proc place::poly_grid {layout} {
             continue
         }
         set x [expr {$site * ($c + 0.5)}]
-        set y [lindex $tracks $k]
+        set y [poly_y $k]
         set up "p,$c,[expr {$k + 1}]"
         if {[dict exists $nodes $up]} {
-            set top [lindex $tracks [expr {$k + 1}]]
+            set top [poly_y [expr {$k + 1}]]
             set parts [list [list $y $top]]
             if {[dict exists $gates $c]} {
                 set y0 [dict get $gates $c y0]
@@ -740,9 +821,8 @@ proc place::poly_grid {layout} {
         set otherPad ""
         dict for {other otherY} $pads {
             if {$other ne $node && [lindex [split $other ,] 1] == $c} {
-                lassign [box_gaps $jog [list [expr {$x - $pad}] [expr {$otherY - $pad}] \
-                    [expr {$x + $pad}] [expr {$otherY + $pad}]]] dx dy
-                if {$dx < [rule Gat_b] - 1e-9 && $dy < [rule Gat_b] - 1e-9} {
+                if {![poly_spaced $jog [list [expr {$x - $pad}] [expr {$otherY - $pad}] \
+                    [expr {$x + $pad}] [expr {$otherY + $pad}]]]} {
                     set clear 0
                 }
                 set otherPad [list [expr {$x - $pad}] [expr {$otherY - $pad}] [expr {$x + $pad}] [expr {$otherY + $pad}]]
@@ -761,16 +841,14 @@ proc place::poly_grid {layout} {
             }
             set wire [list [expr {min($x, $x + $dc * $site) - $half}] [expr {$track - $half}] \
                 [expr {max($x, $x + $dc * $site) + $half}] [expr {$track + $half}]]
-            if {$otherPad ne ""} {
-                lassign [box_gaps $wire $otherPad] dx dy
-                if {$dx < [rule Gat_b] - 1e-9 && $dy < [rule Gat_b] - 1e-9} {
-                    continue
-                }
+            if {$otherPad ne "" && ![poly_spaced $wire $otherPad]} {
+                continue
             }
             if {[poly_clear $wire $boxes]} {
                 lappend edges [expr {$dc < 0 ? [list $other $node] : [list $node $other]}]
             }
         }
     }
-    return [dict create nodes $nodes terminals $terminals edges $edges pads $pads blocked $blocked]
+    return [dict create nodes $nodes contactable $contactable terminals $terminals edges $edges pads $pads \
+        blocked $blocked]
 }

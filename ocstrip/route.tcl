@@ -44,8 +44,13 @@ proc route::build {layout} {
     # poly nodes, their contacts to Metal1 and the wires between them
     dict for {node owner} [dict get $poly nodes] {
         lassign [split $node ,] layer c k
-        dict lappend adjacent $node "m,$c,$k" [dict get $cost via]
-        dict lappend adjacent "m,$c,$k" $node [dict get $cost via]
+        if {![dict exists $adjacent $node]} {
+            dict set adjacent $node {}
+        }
+        if {[dict exists $poly contactable $node]} {
+            dict lappend adjacent $node "m,$c,$k" [dict get $cost via]
+            dict lappend adjacent "m,$c,$k" $node [dict get $cost via]
+        }
         if {$owner ne ""} {
             dict set fixed $node $owner
         }
@@ -75,8 +80,19 @@ proc route::build {layout} {
             dict set window "m,[dict get $contact site],$k" [dict get $contact net]
         }
     }
+    # a rail channel node and the node of the next track in its column lie 0.235 um apart or less,
+    # closer than Gat_b, so a net's poly at one keeps other nets' poly off the other
+    set partners [dict create]
+    for {set c 0} {$c < $width} {incr c} {
+        foreach {channel track} [list -1 0 $rows [expr {$rows - 1}]] {
+            if {[dict exists $poly nodes "p,$c,$channel"] && [dict exists $poly nodes "p,$c,$track"]} {
+                dict set partners "p,$c,$channel" "p,$c,$track"
+                dict set partners "p,$c,$track" "p,$c,$channel"
+            }
+        }
+    }
     return [dict create width $width rows $rows adjacent $adjacent fixed $fixed window $window \
-        shadows $shadows]
+        shadows $shadows partners $partners]
 }
 
 # Poly nodes that a contact's pad at this node keeps from other nets, because a pad on the next
@@ -131,6 +147,7 @@ proc route::search {grid state net tree sources goal} {
     variable cost
     set adjacent [dict get $grid adjacent]
     set shadows [dict get $grid shadows]
+    set partners [dict get $grid partners]
     set fixed [dict get $grid fixed]
     set window [dict get $grid window]
     set owners [dict get $state owners]
@@ -228,6 +245,13 @@ proc route::search {grid state net tree sources goal} {
                 }
                 if {$extra < 0} {
                     continue
+                }
+                if {[dict exists $partners $next] && [dict exists $owners [dict get $partners $next]]} {
+                    foreach owner [dict get $owners [dict get $partners $next]] {
+                        if {$owner ne $net} {
+                            incr extra $penalty
+                        }
+                    }
                 }
                 set total [expr {$level + $step + $extra}]
                 if {![dict exists $distance $next] || $total < [dict get $distance $next]} {
@@ -386,10 +410,10 @@ proc route::route_net {grid state net terminals isPort} {
         if {$net ni {VDD VSS}} {
             set sources {}
         }
-        set tree [join_gates $tree $terminals]
+        set tree [join_gates $grid $net $tree $terminals]
     }
     if {![llength $tree]} {
-        set tree [join_gates [list [lindex $terminals 0 0]] $terminals]
+        set tree [join_gates $grid $net [list [lindex $terminals 0 0]] $terminals]
     }
     set pin ""
     if {$isPort} {
@@ -423,11 +447,24 @@ proc route::route_net {grid state net terminals isPort} {
             }
         }
     }
+    # only drawn poly casts this shadow, not a gate's nodes that the gate joins without a wire
+    set partners [dict get $grid partners]
+    foreach node [lsort -unique [concat {*}$edges]] {
+        if {[dict exists $partners $node]} {
+            set partner [dict get $partners $node]
+            if {$partner ni $tree && $partner ni $shadows} {
+                lappend shadows $partner
+            }
+        }
+    }
     return [dict create nodes $tree edges $edges pin $pin shadows $shadows]
 }
 
 # Add every poly node of a gate column that the tree reaches, since the gate joins them
-proc route::join_gates {tree terminals} {
+# Only the nodes fixed to the net join it: a rail channel node of the gate's column stays free for
+# other nets until the route runs through it, where the drawing carries the gate's poly to it.
+proc route::join_gates {grid net tree terminals} {
+    set fixed [dict get $grid fixed]
     foreach terminal $terminals {
         if {[string index [lindex $terminal 0] 0] ne "p"} {
             continue
@@ -435,7 +472,7 @@ proc route::join_gates {tree terminals} {
         foreach candidate $terminal {
             if {$candidate in $tree} {
                 foreach other $terminal {
-                    if {$other ni $tree} {
+                    if {$other ni $tree && [dict exists $fixed $other] && [dict get $fixed $other] eq $net} {
                         lappend tree $other
                     }
                 }

@@ -25,7 +25,10 @@ rect 1091 420 1117 644
 rect 21 256 131 288
 rect 21 224 35 256
 rect 67 224 131 256
-rect 21 140 131 224
+rect 21 188 131 224
+rect 21 156 35 188
+rect 67 156 131 188
+rect 21 140 131 156
 rect 157 188 323 288
 rect 157 156 224 188
 rect 256 156 323 188
@@ -44,10 +47,7 @@ rect 640 156 707 188
 rect 541 104 707 156
 rect 733 224 800 252
 rect 832 224 899 256
-rect 733 188 899 224
-rect 733 156 800 188
-rect 832 156 899 188
-rect 733 140 899 156
+rect 733 140 899 224
 rect 925 188 1091 288
 rect 925 156 992 188
 rect 1024 156 1091 188
@@ -97,10 +97,7 @@ rect 786 420 899 436
 rect 925 596 1091 644
 rect 925 564 992 596
 rect 1024 564 1091 596
-rect 925 528 1091 564
-rect 925 496 992 528
-rect 1024 496 1091 528
-rect 925 420 1091 496
+rect 925 420 1091 564
 rect 1117 596 1227 644
 rect 1117 564 1181 596
 rect 1213 564 1227 596
@@ -110,11 +107,11 @@ rect 1213 496 1227 528
 rect 1117 420 1227 496
 << ndiffc >>
 rect 35 224 67 256
+rect 35 156 67 188
 rect 224 156 256 188
 rect 416 224 448 256
 rect 608 156 640 188
 rect 800 224 832 256
-rect 800 156 832 188
 rect 992 156 1024 188
 rect 1181 224 1213 256
 rect 1181 156 1213 188
@@ -128,7 +125,6 @@ rect 608 496 640 528
 rect 800 564 832 596
 rect 800 496 832 528
 rect 992 564 1024 596
-rect 992 496 1024 528
 rect 1181 564 1213 596
 rect 1181 496 1213 528
 << psubdiff >>
@@ -200,11 +196,8 @@ rect 515 660 541 696
 rect 707 660 733 696
 rect 899 644 925 680
 rect 1091 644 1117 680
-rect 515 422 541 436
-rect 707 422 733 436
 rect 131 406 157 420
 rect 323 406 349 420
-rect 498 408 558 422
 rect 114 392 174 406
 rect 114 360 128 392
 rect 160 360 174 392
@@ -212,12 +205,10 @@ rect 114 346 174 360
 rect 306 392 366 406
 rect 306 360 320 392
 rect 352 360 366 392
-rect 498 376 512 408
-rect 544 389 558 408
+rect 515 389 541 436
+rect 707 422 733 436
 rect 690 408 750 422
-rect 544 376 637 389
-rect 498 363 637 376
-rect 498 362 558 363
+rect 515 363 637 389
 rect 306 346 366 360
 rect 131 288 157 346
 rect 323 288 349 346
@@ -227,23 +218,30 @@ rect 544 280 558 312
 rect 611 321 637 363
 rect 690 376 704 408
 rect 736 376 750 408
-rect 899 406 925 420
-rect 1091 406 1117 420
 rect 690 362 750 376
-rect 882 392 942 406
-rect 882 360 896 392
-rect 928 360 942 392
-rect 882 346 942 360
+rect 899 389 925 420
+rect 1091 406 1117 420
+rect 978 392 1038 406
+rect 978 389 992 392
+rect 899 363 992 389
+rect 690 321 750 326
+rect 611 312 750 321
+rect 611 295 704 312
+rect 498 266 558 280
+rect 690 280 704 295
+rect 736 280 750 312
+rect 899 288 925 363
+rect 978 360 992 363
+rect 1024 360 1038 392
+rect 978 346 1038 360
 rect 1074 392 1134 406
 rect 1074 360 1088 392
 rect 1120 360 1134 392
 rect 1074 346 1134 360
-rect 611 295 733 321
-rect 498 266 558 280
-rect 515 252 541 266
-rect 707 252 733 295
-rect 899 288 925 346
 rect 1091 288 1117 346
+rect 690 266 750 280
+rect 515 252 541 266
+rect 707 252 733 266
 rect 131 104 157 140
 rect 323 104 349 140
 rect 899 104 925 140
@@ -253,10 +251,10 @@ rect 707 68 733 104
 << polycont >>
 rect 128 360 160 392
 rect 320 360 352 392
-rect 512 376 544 408
 rect 512 280 544 312
 rect 704 376 736 408
-rect 896 360 928 392
+rect 704 280 736 312
+rect 992 360 1024 392
 rect 1088 360 1120 392
 << metal1 >>
 rect 0 772 1248 800
@@ -275,105 +273,101 @@ rect 1024 740 1088 772
 rect 1120 740 1184 772
 rect 1216 740 1248 772
 rect 0 712 1248 740
-rect 128 596 160 712
-rect 416 596 544 664
-rect 608 632 928 664
-rect 608 596 640 632
+rect 224 596 256 712
+rect 704 632 928 664
 rect 25 564 35 596
 rect 67 564 77 596
-rect 128 564 224 596
+rect 214 564 224 596
 rect 256 564 266 596
-rect 320 564 544 596
-rect 598 564 608 596
+rect 320 564 608 596
 rect 640 564 650 596
-rect 790 564 800 596
-rect 832 564 842 596
 rect 32 528 64 564
 rect 320 528 352 564
+rect 608 528 640 564
 rect 25 496 35 528
 rect 67 496 77 528
 rect 128 496 352 528
 rect 406 496 416 528
 rect 448 496 458 528
+rect 598 496 608 528
+rect 640 496 650 528
 rect 32 256 64 496
 rect 128 392 160 496
+rect 224 392 352 460
 rect 118 360 128 392
 rect 160 360 170 392
 rect 224 360 320 392
 rect 352 360 362 392
-rect 224 292 352 360
+rect 128 324 160 360
+rect 128 292 256 324
+rect 224 256 256 292
 rect 416 256 448 496
-rect 512 460 544 564
-rect 608 528 640 564
+rect 704 460 736 632
+rect 790 564 800 596
+rect 832 564 842 596
 rect 800 528 832 564
-rect 598 496 608 528
-rect 640 496 650 528
-rect 790 496 800 528
-rect 832 496 842 528
-rect 502 408 554 460
-rect 502 376 512 408
-rect 544 376 554 408
-rect 694 376 704 408
-rect 736 376 746 408
-rect 512 360 544 376
-rect 704 324 736 376
-rect 512 312 736 324
-rect 502 280 512 312
-rect 544 292 736 312
-rect 544 280 554 292
-rect 25 224 35 256
-rect 67 224 352 256
-rect 406 224 416 256
-rect 448 224 458 256
-rect 502 224 554 280
-rect 800 256 832 496
-rect 896 460 928 632
+rect 896 528 928 632
 rect 992 596 1024 712
 rect 982 564 992 596
 rect 1024 564 1034 596
 rect 1171 564 1181 596
 rect 1213 564 1223 596
-rect 992 528 1024 564
 rect 1184 528 1216 564
-rect 982 496 992 528
-rect 1024 496 1034 528
-rect 1171 496 1181 528
+rect 790 496 800 528
+rect 832 496 842 528
+rect 896 496 1181 528
 rect 1213 496 1223 528
-rect 896 428 1120 460
-rect 1088 392 1120 428
-rect 886 360 896 392
-rect 928 360 1024 392
+rect 694 408 746 460
+rect 694 392 704 408
+rect 512 376 704 392
+rect 736 376 746 408
+rect 512 360 736 376
+rect 512 312 544 360
+rect 704 312 736 324
+rect 502 280 512 312
+rect 544 280 554 312
+rect 694 280 704 312
+rect 736 280 746 312
+rect 25 224 35 256
+rect 67 224 160 256
+rect 224 224 352 256
+rect 406 224 416 256
+rect 448 224 458 256
+rect 694 224 746 280
+rect 800 256 832 496
+rect 896 392 1024 460
+rect 896 360 992 392
+rect 1024 360 1034 392
 rect 1078 360 1088 392
 rect 1120 360 1130 392
-rect 896 292 1024 360
-rect 1088 256 1120 360
+rect 1088 324 1120 360
+rect 992 292 1120 324
+rect 992 256 1024 292
 rect 1184 256 1216 496
 rect 790 224 800 256
 rect 832 224 842 256
-rect 896 224 1120 256
+rect 896 224 1024 256
 rect 1171 224 1181 256
 rect 1213 224 1223 256
+rect 32 188 160 224
 rect 320 188 352 224
-rect 512 188 544 224
-rect 800 188 832 224
-rect 32 156 224 188
-rect 256 156 266 188
-rect 320 156 544 188
-rect 598 156 608 188
-rect 640 156 650 188
-rect 790 156 800 188
-rect 832 156 842 188
-rect 32 44 64 156
-rect 608 120 640 156
-rect 896 120 928 224
+rect 704 188 736 224
+rect 896 188 928 224
 rect 1184 188 1216 224
+rect 25 156 35 188
+rect 67 156 160 188
+rect 214 156 224 188
+rect 256 156 266 188
+rect 320 156 608 188
+rect 640 156 650 188
+rect 704 156 928 188
 rect 982 156 992 188
 rect 1024 156 1034 188
-rect 1088 156 1181 188
+rect 1171 156 1181 188
 rect 1213 156 1223 188
-rect 608 88 928 120
+rect 224 44 256 156
+rect 704 88 832 156
 rect 992 44 1024 156
-rect 1088 88 1216 156
 rect 0 16 1248 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -391,13 +385,13 @@ rect 1120 -16 1184 16
 rect 1216 -16 1248 16
 rect 0 -44 1248 -16
 << labels >>
-rlabel metal1 224 292 352 392 0 A0
+rlabel metal1 224 360 352 460 0 A0
 port 1 nsew signal input
-rlabel metal1 896 292 1024 392 0 A1
+rlabel metal1 896 360 1024 460 0 A1
 port 2 nsew signal input
-rlabel metal1 416 564 544 664 0 S
+rlabel metal1 704 88 832 188 0 S
 port 3 nsew signal input
-rlabel metal1 1088 88 1216 188 0 X
+rlabel metal1 32 156 160 256 0 X
 port 4 nsew signal output
 rlabel metal1 0 712 1248 800 0 VDD
 port 5 nsew power bidirectional

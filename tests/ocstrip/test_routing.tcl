@@ -15,7 +15,9 @@ proc build {text cell {mode near}} {
 proc gate_tracks {layout site} {
     set tracks {}
     foreach node [dict get $layout poly terminals $site] {
-        lappend tracks [lindex [split $node ,] 2]
+        if {[dict exists $layout poly contactable $node]} {
+            lappend tracks [lindex [split $node ,] 2]
+        }
     }
     return [lsort -integer $tracks]
 }
@@ -90,7 +92,7 @@ test route.pad_shadows {each poly node shadows the poly nodes above and below it
     set grid [route::build $layout]
     set site [lindex [dict get $layout positions] 0]
     list [dict get $grid shadows "p,$site,4"] [dict get $grid shadows "p,$site,3"]
-} -result [list [list "p,1,5" "p,1,3"] [list "p,1,4"]]
+} -result [list [list "p,1,5" "p,1,3"] [list "p,1,4" "p,1,2"]]
 
 # Review: a gate column's node past the gate is made only where its poly back to the gate is
 # clear. Here B's column has no N finger and stands at the contact site of A's N finger, so

@@ -48,9 +48,9 @@ You write the schematic in xschem with sg13_lv_nmos and sg13_lv_pmos, and cells/
 | layout | ocstrip/run.sh (Magic with ocstrip/*.tcl) | build/mag, build/gds, build/lef, build/report/NAME.order |
 | Verilog | views/verilog.tcl | build/verilog/NAME.v |
 
-The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. A cell of more than one stage (a top-level instance of a hierarchical schematic, or a group of transistors joined through source and drain) also orders each kind of stage on its own, arranges and flips the stages for the fewest nets crossing each boundary, starts more runs from those arrangements and tries moves around each stage edge. A second set of tries may also pair fingers anew, including a P and an N finger of different gate nets in one split column when their widths add to at most 1.90 um, as the halves of a transmission gate. Neighbouring fingers share their node whatever their widths, with the diffusion stepping between the two gates. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there, then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
+The synthesiser folds wide devices into fingers of at most 1.20 um (P) and 0.96 um (N), pairs each P finger with an N finger of the same gate net in one poly column, and orders the columns from random Euler trails through the diffusion graphs (a fixed seed and a fixed number of tries), improved by swaps, moves and reversals. A cell of more than one stage (a top-level instance of a hierarchical schematic, or a group of transistors joined through source and drain) also orders each kind of stage on its own, arranges and flips the stages for the fewest nets crossing each boundary, starts more runs from those arrangements and tries moves around each stage edge. A second set of tries may also pair fingers anew, including a P and an N finger of different gate nets in one split column when their widths add to at most 1.90 um, as the halves of a transmission gate. Neighbouring fingers share their node whatever their widths, with the diffusion stepping between the two gates. An order is scored by its breaks in diffusion, then by the nets that must cross each site boundary in Metal1 beyond the tracks left free there (after contacts, joins, pins and the rail channels), then by its width, then by the span of its nets. Poly lines sit at site centres. Neighbouring gates are one site apart over uncontacted shared diffusion, two sites apart over a contacted one, and three sites apart across a break.
 
-Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. A gate takes its contact on any track where a poly pad keeps clear of diffusion, poly runs between neighbouring nodes where it fits, and a diffusion node is contacted only on the tracks its net's route takes. Each finger is placed near the gap between the bands or as far from it as one contact track allows, and every kept order is routed in both placements. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion over the best orders, and after one routes it tries only the narrower ones. When none routes, the closest is split: sites free of diffusion are added at the boundaries nearest the congestion, where poly can carry a net under the Metal1 of others. doc/routing.rst describes the model in full.
+Routing uses Metal1 and GatPoly only, on a grid of site-centre columns and nine Metal1 tracks 0.34 um apart. A poly node is made wherever a bare 0.13 um wire keeps clear of diffusion, and a gate takes its contact only where a poly pad does, so a pad is drawn only under a contact. Two more rows of poly run along the rails, below the N band and above the P band, and pass a gate of another net only where its finger leaves them room. Poly runs between neighbouring nodes where it fits, and a diffusion node is contacted only on the tracks its net's route takes. Each finger is placed near the gap between the bands or as far from it as one contact track allows, and every kept order is routed in both placements. Each signal pin is a Metal1 block of two columns by two tracks, so it covers a Metal2 track (x = 0.48 k) and takes a Via1. The router negotiates congestion over the best orders, and after one routes it tries only the narrower ones. When none routes, the closest is split: sites free of diffusion are added at the boundaries nearest the congestion, where poly can carry a net under the Metal1 of others. doc/routing.rst describes the model in full.
 
 Every dimension comes from tech/rules.tcl, which tech/rules.py writes from the kit's sg13g2_tech_default.json, or from the row template in tech/template.tcl, whose numbers tests/tech/test_template.py compares with sg13g2_inv_1 in the kit's GDS and LEF. The template derives the edges of the two diffusion bands from the rule table, each as the tightest of the rules that bound it:
 
@@ -101,11 +101,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 30afa0b23847, with the stage ordering) took 9 min 4 s and ended with this summary:
+The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 2614f133df85, with the stage ordering, poly wires without pads and the rail channels) took 10 min 46 s and ended with this summary:
 
-    drawn 63 of 84 (63 of 73 accepted), clean 63 of 84 (63 of 73 accepted), median width ratio 1.43 over clean cells, break count the plan's on all 63 drawn, wall time 544 s
+    drawn 64 of 84 (64 of 73 accepted), clean 64 of 84 (64 of 73 accepted), median width ratio 1.43 over clean cells, break count the plan's on all 64 drawn, wall time 646 s
 
-Every drawn cell was clean. The ten that were not routed are the flip-flops of 32 to 48 devices and mux4_1, and signoff/pending lists them. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The run before the stage ordering (sources 929ced981ba0, 6 min 25 s) had the same 63 cells clean with a median ratio of 1.44 and widths that add to 914 sites; these add to 905, ebufn_2 is 2 sites narrower and ebufn_4 7, and no cell is wider. Before fingers of unequal width shared diffusion and before split-gate columns (sources fc8d457035a7) the widths added to 1020. The widest ratios are einvn_8 (2.27), ebufn_8 (2.20) and einvn_4 (2.08), where only the order without split columns routed. Of the 63 clean cells, 45 have no break, and their median ratio is 1.40.
+Every drawn cell was clean. The nine that were not routed are the flip-flops of 32 to 48 devices, and signoff/pending lists them. mux4_1 is drawn in 51 sites after 12 splits. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The run before the stage ordering (sources 929ced981ba0) had 63 cells clean with a median ratio of 1.44 and widths that add to 914 sites; the same 63 add to 921 here, because ebufn_2 is 2 sites narrower (14) and slgcp_1 9 sites wider (41, after 8 splits, where it took 32 after 3), which signoff/pending lists. Splits over the whole ladder went from 3 (slgcp_1) to 20 (slgcp_1 8, mux4_1 12). Before fingers of unequal width shared diffusion and before split-gate columns (sources fc8d457035a7) the widths of the 63 added to 1020. The widest ratios are mux4_1 (2.43), slgcp_1 (2.41) and einvn_8 (2.27). Of the 64 clean cells, 45 have no break, and their median ratio is 1.40.
 
 The ratio to the kit's hand layouts is a figure, not a bound, because the plan's pitch model cannot reach the kit's widths. Poly lines sit on the 0.48 um site grid, so a contacted node costs two sites (0.96 um), where the kit's hand cells place gates 0.51 um apart across a contact. The bound is the least width of the pitch model itself (1, 2 or 3 sites a boundary), found by the same exact search over pairings, orders and orientations as the break count. It stands open in signoff/pending (benchmark:ladder_width_floor) until the exact peer computes it.
 
