@@ -212,39 +212,9 @@ test draw.stub_only_at_terminals {a channel node of a gate column gets a stub wh
 # A pin on the output Y, whose only terminals are its join at site 15, goes to 14|15 (both
 # boundaries leave 4, the first is taken) and takes one track at site 14 only, which leaves 6 there,
 # so the overflow stays 2.
-proc own_column {gate index} {
-    set p [dict create id p$index device p$index type p d pl$index g $gate s pr$index w 1.12 \
-        left pl$index right pr$index]
-    set n [dict create id n$index device n$index type n d nl$index g $gate s nr$index w 0.74 \
-        left nl$index right nr$index]
-    return [dict create gate $gate p $p n $n]
-}
-
-proc crossing_columns {} {
-    set columns {}
-    set index 0
-    foreach gate {A B C D E} {
-        lappend columns [own_column $gate [incr index]]
-    }
-    set p [dict create id pj device pj type p d Y g J s pr w 1.12 left Y right pjr]
-    set n [dict create id nj device nj type n d Y g J s nr w 0.74 left Y right njr]
-    lappend columns [dict create gate J p $p n $n]
-    foreach gate {A B C D E} {
-        lappend columns [own_column $gate [incr index]]
-    }
-    return $columns
-}
-
 proc crossing_count {pins} {
-    set columns [crossing_columns]
-    set uses [dict create]
-    foreach column $columns {
-        foreach type {p n} {
-            foreach terminal {d g s} {
-                dict incr uses [dict get $column $type $terminal]
-            }
-        }
-    }
+    set columns [crossing_order 0]
+    set uses [crossing_uses $columns]
     dict set uses " pins" $pins
     order::overflow $columns [place::positions $columns $uses] $uses
 }
