@@ -1,6 +1,6 @@
 # ocstrip library build
 
-CELLS := ocs_xnx2_1 ocs_mux2t_1
+CELLS := ocs_xnx2_1 ocs_mux2t_1 ocs_fa_1 ocs_cmp42e_1
 BUILD := build
 SHELL := /bin/bash
 
@@ -26,7 +26,7 @@ LAYOUTS := $(CELLS:%=$(BUILD)/mag/%.mag)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CASE_LAYOUTS := $(CASES:%=$(BUILD)/cases/mag/%.mag)
 
-.PHONY: all netlists layouts verilog views cases test unit signoff ladder clean python-path
+.PHONY: all netlists layouts verilog views cases proof test unit signoff ladder clean python-path
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -36,7 +36,7 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 verilog: $(VERILOG)
 
-$(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym views/netlist.sh
+$(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $$(wildcard cells/$$*/$$*_*.sch cells/$$*/$$*_*.sym) views/netlist.sh
 	@mkdir -p $(@D)
 	views/netlist.sh $* $(@D)
 
@@ -62,6 +62,10 @@ $(BUILD)/verilog/%.v: cells/$$*/$$*.tcl views/verilog.tcl
 	@mkdir -p $(@D)
 	tclsh views/verilog.tcl $* $@
 
+# Prove the sum identity of every adder and compressor function in cells/
+proof:
+	tclsh study/proof.tcl cells $(BUILD)/report/proof.txt
+
 tech/rules.tcl: tech/rules.py
 	$(PYTHON) tech/rules.py
 
@@ -78,9 +82,14 @@ unit:
 signoff: all
 	signoff run signoff/ocstrip.toml
 
+# Cells and cases are drawn side by side, JOBS at a time (one a core unless set)
+JOBS ?= $(shell nproc)
+
 # Run every test, drc and lvs of the test cells, then sign-off, and fail when any fails
-test: all cases
+test:
+	$(MAKE) --no-print-directory -j$(JOBS) all cases
 	status=0; bash tests/run.sh || status=1; \
+	$(MAKE) --no-print-directory proof || status=1; \
 	signoff run signoff/cases.toml --only drc,lvs || status=1; \
 	signoff run signoff/cases_logic.toml --only logic || status=1; \
 	signoff run signoff/ocstrip.toml || status=1; \

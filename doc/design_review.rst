@@ -39,7 +39,7 @@ Summary
      - Characterisation overruns the CI time
      - breaks a requirement
      - open
-     - char/ and the timed compressor transient (roadmap:char:big_cell_timing)
+     - the timed transient of ocs_cmp42e_1 below; char/ is not built (roadmap:view:liberty)
    * - R6
      - Poly on the site edges costs a site in every cell
      - breaks the area goal
@@ -64,7 +64,7 @@ Summary
      - Planted faults rebuild every layout
      - wastes budget
      - open
-     - the [[fault]] entries (roadmap:fault rows)
+     - the two compressor faults in signoff/ocstrip.toml, whose build remakes ocs_cmp42e_1 alone or nothing; the other faults are roadmap:fault rows
    * - R11
      - The toggle counts had no cycle count or common vectors
      - minor
@@ -367,7 +367,19 @@ R4 Netlist
    views/netlist.sh runs xschem with ``lvs_netlist`` set and rewrites the first line to the schematic's path in the repository. The test netlists one cell in two folders with an empty HOME and compares the files.
 
 R5 Characterisation time
-   Open. The characteriser is the next part to be built.
+   One characterisation transient of ocs_cmp42e_1, the largest cell, was timed on its extracted netlist (build/extracted/ocs_cmp42e_1.spice, written by ``signoff extract signoff/ocstrip.toml ocs_cmp42e_1``). The deck holds seven copies of the cell, one for each load of the kit's 7 by 7 grid (0.001 to 0.3 pF on SUM), drives A up and down at the grid's slowest input transition (2.5074 ns from 20% to 80%, a straight ramp) with B, C, D and CIN low, and runs 40 ns at a 10 ps step at the slow corner (mos_ss, 1.08 V, 125 C) on one ngspice thread. All 14 delays were measured.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Wall time
+      * - alone, on the 8-core machine with nothing else running
+        - 55.1 s
+      * - two at once, both held to two cores with ``taskset -c 0,1``
+        - 54.9 s and 59.0 s
+
+   The command was ``benches/big_transient.sh build/extracted/ocs_cmp42e_1.spice ocs_cmp42e_1 RUNFOLDER``, run on 2026-12-21 on the extracted netlist of the layout committed with this change (110 sites). An earlier layout of the same circuit (111 sites) gave 46.1 s alone with one other job running, so the figure moves by about a fifth between layouts and runs. The characteriser is not built yet, and its grid is to be chosen from this figure.
 
 R6 Poly position
    Poly lines sit at site centres (x = 0.24 + 0.48 k). ocs_xnx2_1 takes 14 sites against 16 for xor2_1 beside xnor2_1. ocs_mux2t_1 takes 13 sites against 10 for mux2_1, with its transmission-gate pair in two split columns and no break. Its six columns meet at seven contacted nodes, so 13 sites is the least width of that circuit on the site grid. Both widths are those of ``make`` on 2026-12-20 (build/report/NAME.order).
@@ -601,3 +613,20 @@ S2 Side-state screening
 
 S3 Odd function in an even cell
    An odd function written into both the schematic and NAME.tcl of ocs_cmp42e_1 keeps the sum identity and a COUT free of CIN, and the row model agrees with the layout, so only Table II of the transition reference tells the cells apart. The study will check each compressor's COUT and CRY against the plan's table in all 32 states, and commit the Table II values that recompute within 0.01 as fixed pass marks, so that a later mismatch fails.
+
+Findings of the big-cell work
+-----------------------------
+
+These were found while ocs_fa_1 and ocs_cmp42e_1 were drawn, from tclsh runs of the ordering and routing and from ocstrip runs on 2026-12-20 and 2026-12-21.
+
+B1 Orders that overflow far are routed first
+   The kept orders alternate the main ranking (breaks first) with the second search's (overflow first). For ocs_cmp42e_1 the main ranking's first order overflows by 9 and others by 164 to 295 in the trial circuits, and each unsplit placement of such an order spends about 330,000 grid visits before it gives up with 30 to 290 shared nodes. Open. The larger visit count of a large cell absorbs it.
+
+B2 The crossing count misses the jogs
+   Orders of ocs_cmp42e_1 that the crossing count scores at overflow 0 kept 18 to 33 shared nodes unsplit. In one of them 8 to 10 routed nets crossed single boundaries, which the count takes as room, since it gives a boundary the free tracks of its two sites (up to 9) and the rail channels. Every change of track costs a vertical Metal1 run that blocks the tracks it passes, and the count leaves that out. With the count's tracks cut by 2 or 3 the unsplit orders kept 15 to 21 shared nodes, which did not route either. Open (benchmark:overflow_model).
+
+B3 Routing depends on the nets' names
+   ocs_cmp42e_1 with A and CIN exchanged in its schematic is the same circuit with two nets renamed, but ordering and routing break ties by name. With 30 passes the cell routed after 24 splits and the renamed one kept 5 shared nodes, and 4 after 30 splits. Fix for this cell: above 30 fingers a split placement negotiates longer (5 passes for every 3 fingers), and both then routed at 110 sites. The dependence on names stays.
+
+B4 Twin orders of equal instances
+   Two instances of one subcircuit give kept orders that differ only by which instance stands where, with equal scores, so half of the compressor's eight kept orders were twins of the other half. Open.

@@ -109,7 +109,7 @@ Routing and splits
 
 The router negotiates congestion over all nets. VDD and VSS are routed first, because each of their stubs has one place, then the other nets by span, shortest first. Each pass routes every net as a tree of shortest paths. A node shared by two nets costs 4 more in the first pass, and the penalty grows by 10% a pass, rounded up, and each pass adds 20 to the history cost of every shared node. A placement stops after 30 passes, or sooner when 10 passes in a row bring no new fewest count of shared nodes. A placement whose 30th pass brought a new fewest count is still gaining, and it goes on while each pass brings one, up to 60 passes.
 
-The kept orders are routed unsplit in the order in which they are kept, each in the near and then in the far placement, so a narrower order placed far comes before a wider one placed near. Once one routes, only the kept orders narrower than it are tried after it, and the narrowest that routes is kept (a narrower try that runs out of grid visits leaves it kept), because the ranking puts fewer breaks first and the best order without split columns second whatever their widths (sg13g2_dllrq_1 routes at 23 sites in its third order after its second routed at 25). A placement after the first is started only while at most half of the grid visits (1,000,000) have been spent, to keep visits for the splits. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Each of the two placements is split in up to six rounds and at most 16 times, and no boundary is split twice. A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
+The kept orders are routed unsplit in the order in which they are kept, each in the near and then in the far placement, so a narrower order placed far comes before a wider one placed near. Once one routes, only the kept orders narrower than it are tried after it, and the narrowest that routes is kept (a narrower try that runs out of grid visits leaves it kept), because the ranking puts fewer breaks first and the best order without split columns second whatever their widths (sg13g2_dllrq_1 routes at 23 sites in its third order after its second routed at 25). A placement after the first is started only while at most half of the cell's grid visits have been spent, to keep visits for the splits. When none routes, two placements are split in turn, the one with the fewest shared nodes and the closest of the other kind (with or without split columns): for each shared node, the nearest boundary not yet split gets an added site where neither row has diffusion, so both rows break there and poly can cross from rail to rail under other nets' Metal1. A split adds three sites at an uncontacted shared node, two at a contacted one and one at a break. Each of the two placements is split in up to six rounds and at most 16 times, or two times for every five fingers where that is more, and no boundary is split twice. Above 30 fingers a split placement negotiates for five passes for every three fingers (100 for the 60 of ocs_cmp42e_1), goes on up to twice that while gaining and stops after a fifth of them without a new fewest count, because such a cell often keeps a few shared nodes through 30 passes and clears them later. With 30 passes ocs_cmp42e_1 routed at 111 sites after 24 splits, but with A and CIN exchanged in its schematic it kept 5 shared nodes after 24 splits and 4 after 30. With 100 passes both routed at 110 sites, after 23 and 24 splits (ocstrip runs of 2026-12-20 and 2026-12-21). A cell that still does not route stops with an error that gives the unsplit placements tried, the last order and its splits, and the count of shared nodes or the net that found no path.
 
 Bounds
 ------
@@ -142,8 +142,10 @@ The work of one cell is bounded by counts, so the same input always gives the sa
    * - Unsplit placements
      - each kept order near and then far, after one routes only the narrower ones, and a placement after the first only while at most 1,000,000 grid visits have been spent
    * - Split placements
-     - at most 2, each in up to 6 rounds and with at most 16 splits
+     - at most 2, each in up to 6 rounds and with at most 16 splits, or 2 for every 5 fingers where that is more (24 for 60 fingers)
+   * - Split negotiation passes
+     - as for an unsplit placement up to 30 fingers; above that 5 for every 3 fingers, up to twice that while gaining, and a stall of a fifth of them
    * - Grid visits
-     - 2,000,000 for the whole cell, unsplit and split placements together
+     - 2,000,000 for a cell of up to 30 fingers, and above that 2,000,000 x (fingers / 30)^3 rounded down, at most 16,000,000, for unsplit and split placements together
 
-A run checks its share before it scores an order, and stops when that order's columns would take it past 6,122, so it never scores more. The stage orders, arrangements, windowed moves and second search check their own counts the same way, so a cell never scores more than 769,000 columns. A share smaller than the finger limit of 96 is refused, because the starting order of a run must fit in it. The visits are counted in the router's search, so the cell stops with an error at the visit that passes 2,000,000. tests/ocstrip/test_bounds.tcl checks each bound at its last value and one step past it, and tests/ocstrip/test_stages.tcl the stages, the arrangement, the windowed moves and the second search's ranking.
+A run checks its share before it scores an order, and stops when that order's columns would take it past 6,122, so it never scores more. The stage orders, arrangements, windowed moves and second search check their own counts the same way, so a cell never scores more than 769,000 columns. A share smaller than the finger limit of 96 is refused, because the starting order of a run must fit in it. The visits are counted in the router's search, so the cell stops with an error at the visit that passes its count. tests/ocstrip/test_bounds.tcl checks each bound at its last value and one step past it, and tests/ocstrip/test_stages.tcl the stages, the arrangement, the windowed moves and the second search's ranking.

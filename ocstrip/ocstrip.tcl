@@ -1,7 +1,9 @@
 # ocstrip cell synthesiser
 
 namespace eval ocs {
+    variable least_splits 16
     variable splits 16
+    variable split_passes 30
     variable rounds 6
     variable attempts 2
     variable stage start
@@ -12,6 +14,31 @@ proc ocs::source_all {root} {
         ocstrip/order.tcl ocstrip/place.tcl ocstrip/route.tcl ocstrip/draw.tcl ocstrip/write.tcl} {
         uplevel #0 [list source [file join $root $file]]
     }
+}
+
+# Split count and split negotiation passes for a cell
+# Up to 30 fingers a split placement negotiates as an unsplit one does; above that it takes five
+# passes for every three fingers, because a large cell that still shares a few nodes after its
+# splits often clears them in later passes.
+proc ocs::scale_splits {fingers} {
+    variable least_splits
+    variable splits
+    variable split_passes
+    set splits [expr {max($least_splits, 2 * $fingers / 5)}]
+    set split_passes [expr {$fingers > 30 ? 5 * $fingers / 3 : $route::passes}]
+    return [list $splits $split_passes]
+}
+
+# Route a split placement with the cell's split passes
+proc ocs::route_split {layout ports where} {
+    variable split_passes
+    set saved [list $route::passes $route::most $route::stall]
+    set route::passes $split_passes
+    set route::most [expr {2 * $split_passes}]
+    set route::stall [expr {max($route::stall, $split_passes / 5)}]
+    set code [catch {route_one $layout $ports $where} result options]
+    lassign $saved route::passes route::most route::stall
+    return -options $options $result
 }
 
 proc ocs::in_stage {name script} {
@@ -114,7 +141,7 @@ proc ocs::place_and_route {candidates uses ports} {
                 set unplaced "order $index, $mode fingers, [llength $gaps] splits: $layout"
                 break
             }
-            set result [route_one $layout $ports "order $index, $mode fingers, [llength $gaps] splits"]
+            set result [route_split $layout $ports "order $index, $mode fingers, [llength $gaps] splits"]
             if {[dict get $result ok]} {
                 return [list $candidate $layout $result [llength $gaps]]
             }
@@ -230,6 +257,8 @@ proc ocs::run {root cell netlistPath buildDir} {
         set ordered [order::run $fingers $ports]
     }
     in_stage route {
+        scale_splits [llength $fingers]
+        route::scale [llength $fingers]
         lassign [place_and_route [dict get $ordered candidates] [dict get $ordered uses] $ports] chosen layout result splits
         set result [route::fill_contacts $result $layout]
     }

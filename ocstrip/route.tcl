@@ -5,8 +5,21 @@ namespace eval route {
     variable most 60
     variable stall 10
     variable cost [dict create metal 2 poly 6 via 6 window 3 shared 4 history 20 growth 1.1]
+    variable least 2000000
+    variable most_visits 16000000
     variable budget 2000000
     variable visits 0
+}
+
+# Grid visits for a cell: the least count up to 30 fingers, and above that a count that grows with
+# the cube of the fingers up to a ceiling, since the grid, the number of nets and the split passes
+# all grow with them
+proc route::scale {fingers} {
+    variable least
+    variable most_visits
+    variable budget
+    set budget [expr {min($most_visits, max($least, $least * $fingers * $fingers * $fingers / 27000))}]
+    return $budget
 }
 
 # Start the count of grid visits for one cell

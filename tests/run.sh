@@ -98,8 +98,28 @@ while IFS= read -r line || [[ -n $line ]]; do
     reason=
 done < "$missing"
 
-# Run every test with its log in build/log
+# Run the tests side by side, at most TEST_JOBS at a time (default: one a core), each with its log
+# in build/log; the outcomes are read in list order once all have ended
+jobs=${TEST_JOBS:-$(nproc)}
+if [[ ! $jobs =~ ^[1-9][0-9]*$ ]]; then
+    echo "run.sh: TEST_JOBS must be a whole number of at least 1, not '$jobs'" >&2
+    exit 2
+fi
 mkdir -p build/log
+echo "running ${#names[@]} tests, at most $jobs at a time"
+running=0
+for i in "${!names[@]}"; do
+    log=build/log/test.${names[i]}.log
+    rm -f "$log.status"
+    if [[ $running -ge $jobs ]]; then
+        wait -n
+        running=$((running - 1))
+    fi
+    (bash -c "${commands[i]}" > "$log" 2>&1 < /dev/null; echo $? > "$log.status") &
+    running=$((running + 1))
+done
+wait
+
 passed=0
 failed=0
 missed=0
@@ -108,8 +128,11 @@ for i in "${!names[@]}"; do
     command=${commands[i]}
     log=build/log/test.$name.log
     echo "== $name: $command"
-    bash -c "$command" > "$log" 2>&1 < /dev/null
-    status=$?
+    status=$(cat "$log.status" 2>/dev/null)
+    rm -f "$log.status"
+    if [[ ! $status =~ ^[0-9]+$ ]]; then
+        status=127
+    fi
 
     # Sort the outcome: a pass, a listed miss with its own message, or a failure
     if [[ $status -eq 0 ]]; then

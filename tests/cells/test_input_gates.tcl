@@ -67,7 +67,8 @@ proc gates::read_inputs {cell path} {
     return $inputs
 }
 
-# read the transistors of subcircuit NAME from NAME.spice
+# read the transistors of subcircuit NAME from NAME.spice, with the subcircuits that it calls
+# from the same file expanded, their inner nets named INSTANCE_NET as the synthesiser names them
 proc gates::read_devices {cell path} {
     variable models
     if {![file isfile $path]} {
@@ -90,9 +91,9 @@ proc gates::read_devices {cell path} {
         }
     }
 
-    set inside 0
-    set found 0
-    set devices {}
+    # gather the cards of every subcircuit
+    set subcircuits [dict create]
+    set current ""
     foreach card $cards {
         lassign $card number line
         if {$line eq "" || [string match {[*]*} $line]} {
@@ -103,19 +104,43 @@ proc gates::read_devices {cell path} {
         }
         set keyword [string tolower [lindex $line 0]]
         if {$keyword eq ".subckt"} {
-            set inside [string equal -nocase [lindex $line 1] $cell]
-            incr found $inside
+            set current [string tolower [lindex $line 1]]
+            dict set subcircuits $current [dict create ports [lrange $line 2 end] cards {}]
             continue
         }
         if {$keyword eq ".ends"} {
-            set inside 0
+            set current ""
             continue
         }
-        if {!$inside || [string match .* $keyword]} {
+        if {$current eq "" || [string match .* $keyword]} {
             continue
         }
+        dict with subcircuits $current {
+            lappend cards $card
+        }
+    }
+    if {![dict exists $subcircuits [string tolower $cell]]} {
+        fail $cell devices "[shown $path] has no .subckt $cell line"
+    }
 
-        set name [lindex $line 0]
+    set devices [expand $cell $path $subcircuits [string tolower $cell] {} "" 0]
+    if {![llength $devices]} {
+        fail $cell devices "[shown $path]: .subckt $cell holds no [join $models { or }] device"
+    }
+    return $devices
+}
+
+# transistors of one subcircuit, its ports mapped to the caller's nets
+proc gates::expand {cell path subcircuits name mapping prefix depth} {
+    variable models
+    if {$depth > 8} {
+        fail $cell devices "[shown $path]: subcircuit $name calls itself or nests deeper than 8"
+    }
+    set devices {}
+    foreach card [dict get $subcircuits $name cards] {
+        lassign $card number line
+        set element [lindex $line 0]
+        set keyword [string tolower $element]
         set fields {}
         foreach field [lrange $line 1 end] {
             if {[string first = $field] < 0} {
@@ -123,23 +148,32 @@ proc gates::read_devices {cell path} {
             }
         }
         if {![string match {[mx]*} $keyword]} {
-            fail $cell devices "[shown $path] line $number: element $name is not a transistor"
+            fail $cell devices "[shown $path] line $number: element $element is not a transistor"
         }
         set model [lindex $fields end]
+        set nodes [lmap node [lrange $fields 0 end-1] {
+            expr {[dict exists $mapping $node] ? [dict get $mapping $node] :
+                  $node in {VDD VSS} ? $node : "$prefix$node"}
+        }]
+        if {[string match x* $keyword] && [dict exists $subcircuits [string tolower $model]]} {
+            set ports [dict get $subcircuits [string tolower $model] ports]
+            if {[llength $ports] != [llength $nodes]} {
+                fail $cell devices "[shown $path] line $number: instance $element gives [llength $nodes] nodes to $model of [llength $ports] ports"
+            }
+            set inner [dict create]
+            foreach port $ports node $nodes {
+                dict set inner $port $node
+            }
+            lappend devices {*}[expand $cell $path $subcircuits [string tolower $model] $inner "$prefix${element}_" [expr {$depth + 1}]]
+            continue
+        }
         if {$model ni $models} {
-            fail $cell devices "[shown $path] line $number: device $name has model \"$model\", not [join $models { or }]"
+            fail $cell devices "[shown $path] line $number: device $element has model \"$model\", not [join $models { or }]"
         }
-        if {[llength $fields] != 5} {
-            fail $cell devices "[shown $path] line $number: device $name has [expr {[llength $fields] - 1}] nodes, not 4 (d g s b)"
+        if {[llength $nodes] != 4} {
+            fail $cell devices "[shown $path] line $number: device $element has [llength $nodes] nodes, not 4 (d g s b)"
         }
-        lappend devices [list $name {*}[lrange $fields 0 3]]
-    }
-
-    if {$found == 0} {
-        fail $cell devices "[shown $path] has no .subckt $cell line"
-    }
-    if {![llength $devices]} {
-        fail $cell devices "[shown $path]: .subckt $cell holds no [join $models { or }] device"
+        lappend devices [list $prefix$element {*}$nodes]
     }
     return $devices
 }
@@ -338,6 +372,36 @@ test case-direction "pin without direction" -body {
 test case-no-inputs "pin source without inputs" -body {
     gates::check [write_case ocs_case_1 {set pins {Y {direction output function "1"}}} $inverter_netlist]
 } -returnCodes error -match glob -result {input_gates: ocs_case_1: pins: */ocs_case_1/ocs_case_1.tcl: no input pins}
+
+puts "test_input_gates: hierarchical cases written by the test"
+
+set buffer_pins {
+    set pins {
+        A {direction input}
+        Y {direction output function "A"}
+    }
+}
+set inverter_sub {.subckt inv I O VDD VSS
+MN0 O I VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 O I VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends
+}
+
+test case-hierarchy "two inverter instances from the same file" -body {
+    gates::check [write_case ocs_case_1 $buffer_pins ".subckt ocs_case_1 A Y VDD VSS\nx1 A n VDD VSS inv\nx2 n Y VDD VSS inv\n.ends\n$inverter_sub"]
+} -result ok
+
+test case-hierarchy-drain "an input on an instance's output reaches a drain inside it" -body {
+    gates::check [write_case ocs_case_1 $buffer_pins ".subckt ocs_case_1 A Y VDD VSS\nx1 n A VDD VSS inv\nx2 n Y VDD VSS inv\n.ends\n$inverter_sub"]
+} -returnCodes error -result {input_gates: ocs_case_1: connections: input A reaches the drain of x1_MN0; input A reaches the drain of x1_MP0}
+
+test case-hierarchy-ports "an instance with a node too few" -body {
+    gates::check [write_case ocs_case_1 $buffer_pins ".subckt ocs_case_1 A Y VDD VSS\nx1 A Y VDD inv\n.ends\n$inverter_sub"]
+} -returnCodes error -match glob -result {input_gates: ocs_case_1: devices: */ocs_case_1/ocs_case_1.spice line 2: instance x1 gives 3 nodes to inv of 4 ports}
+
+test case-hierarchy-loop "a subcircuit that calls itself" -body {
+    gates::check [write_case ocs_case_1 $buffer_pins ".subckt ocs_case_1 A Y VDD VSS\nx1 A Y VDD VSS loop\n.ends\n.subckt loop I O VDD VSS\nx1 I O VDD VSS loop\n.ends\n"]
+} -returnCodes error -match glob -result {input_gates: ocs_case_1: devices: */ocs_case_1/ocs_case_1.spice: subcircuit loop calls itself or nests deeper than 8}
 
 file delete -force $work
 set failed $::tcltest::numTests(Failed)

@@ -263,6 +263,51 @@ test split.limit_past {a placement that needs 17 splits is not routed} -body {
     list {*}[scripted_splits 17 3] [split_counts near]
 } -result {2 {routing failed in 2 placements unsplit of 1 order, and last for order 1, far fingers, with 16 splits after 1 pass (3 nodes shared)} {3 6 9 12 15 16}}
 
+# Limits that grow with the cell: 16 splits up to 42 fingers, 17 from 43; 30 split passes up to 30
+# fingers, then 5 x 31 / 3 = 51 at 31 and 100 at 60; 2,000,000 visits up to 30 fingers,
+# 2,000,000 x 31^3 / 27,000 = 2,206,740 at 31, 16,000,000 at 60, and that ceiling past 60 (the
+# formula gives 16,813,407 at 61)
+test split.scale {the split count is 16 at 42 fingers, 17 at 43 and 24 at 60} -body {
+    set counts [lmap fingers {2 42 43 60} {lindex [ocs::scale_splits $fingers] 0}]
+    ocs::scale_splits 0
+    set counts
+} -result {16 16 17 24}
+
+test split.scale_passes {split placements negotiate 30 passes up to 30 fingers, 51 at 31 and 100 at 60} -body {
+    set counts [lmap fingers {2 30 31 60} {lindex [ocs::scale_splits $fingers] 1}]
+    ocs::scale_splits 0
+    set counts
+} -result {30 30 51 100}
+
+test route.scale {the visit count is 2,000,000 at 30 fingers, 2,206,740 at 31, 15,213,259 at 59, 16,000,000 at 60 and the ceiling at 61 and 76} -body {
+    set counts [lmap fingers {2 30 31 59 60 61 76} {route::scale $fingers}]
+    route::scale 0
+    set counts
+} -result {2000000 2000000 2206740 15213259 16000000 16000000 16000000}
+
+test split.passes_restored {a split placement routes with the split passes, and the unsplit passes come back after it} -body {
+    ocs::scale_splits 60
+    set seen {}
+    with_stubs {
+        route::run {layout ports} {
+            lappend ::seen [list $route::passes $route::most $route::stall]
+            return [dict create ok 1 passes 1 routes {}]
+        }
+    } {
+        set ::seen {}
+        ocs::route_split {} {} "stub"
+    }
+    ocs::scale_splits 0
+    list $::seen [list $route::passes $route::most $route::stall]
+} -result {{{100 200 20}} {30 60 10}}
+
+test split.scale_in_run {a scaled split count of 17 lets a placement that needs 17 splits route} -body {
+    ocs::scale_splits 43
+    set result [scripted_splits 17 3]
+    ocs::scale_splits 0
+    set result
+} -result {2 {routed with 17 splits}}
+
 # The unsplit phase goes on while the visits are at most half of the 2,000,000. The first two
 # cases reach exactly half after the first and after the second placement, the others one visit
 # more, which ends the phase inside an order and between two orders.

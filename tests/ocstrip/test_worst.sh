@@ -48,7 +48,7 @@ else
 fi
 
 # Draw it over stale views: it must stop at the bound of grid visits and keep no view
-bound="ocstrip: $cell: route: routing stopped at the limit of 2000000 grid visits"
+bound="ocstrip: $cell: route: routing stopped at the limit of 16000000 grid visits"
 plant_views $cell "$work/build"
 draw_case $cell "$cases/$cell.spice" "$work/build"
 if [[ $status -eq 1 ]]; then

@@ -160,4 +160,38 @@ else
     fail "python_line: the test does not see PYTHON=$PYTHON"
 fi
 
+# Run side by side and report in list order: the slow first test ends last but is reported first
+side_list="slow   bash -c 'sleep 2; echo slow done; exit 0'
+broken bash -c 'echo broken; exit 3'
+bounded bash -c 'echo ocstrip: fake: route: routing stopped at the limit of 7 grid visits; exit 1'"
+side_misses="# fake reaches the visit limit
+bounded ocstrip: fake: route: routing stopped at the limit of 7 grid visits"
+for jobs in 1 3; do
+    run_case jobs_$jobs "$side_list" "$side_misses" env TEST_JOBS=$jobs
+    expect_status jobs_$jobs 1
+    expect_output jobs_$jobs "running 3 tests, at most $jobs at a time"
+    expect_output jobs_$jobs "1 passed, 1 failed"
+    expect_output jobs_$jobs "listed misses: 1"
+    order=$(grep -o '^== [a-z]*' "$output" | tr '\n' ' ')
+    if [[ $order == "== slow == broken == bounded " ]]; then
+        pass "jobs_$jobs: outcomes are reported in list order"
+    else
+        fail "jobs_$jobs: outcomes are reported as '$order'"
+    fi
+done
+cp "$work/jobs_1/output" "$work/jobs_1.output"
+if diff <(grep -v '^running' "$work/jobs_1.output") <(grep -v '^running' "$work/jobs_3/output") > /dev/null; then
+    pass "three jobs report what one job reports"
+else
+    fail "three jobs report otherwise than one job"
+fi
+
+# Refuse a job count that is not a whole number of at least 1
+for jobs in 0 x; do
+    run_case bad_jobs_$jobs "plain bash -c 'exit 0'" "" env TEST_JOBS=$jobs
+    expect_status bad_jobs_$jobs 2
+    expect_output bad_jobs_$jobs "TEST_JOBS must be a whole number of at least 1, not '$jobs'"
+    reject_output bad_jobs_$jobs "== plain"
+done
+
 finish

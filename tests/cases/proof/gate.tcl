@@ -1,0 +1,6 @@
+# XOR gate
+set pins {
+    A {direction input}
+    B {direction input}
+    X {direction output function "A^B"}
+}

@@ -1,17 +1,17 @@
 # ocstrip
 
-ocstrip is a transistor-level cell layout synthesiser for IHP SG13G2. It reads the SPICE netlist that xschem writes for a cell and draws, inside Magic 8.3, a layout that abuts sg13g2_stdcell in its 3.78 um row. The repository also holds the cells it makes for carry-save arithmetic (XOR/XNOR and multiplexer modules now, full adders and 4-2 compressors next) with the views a digital flow takes: netlist, Magic layout, LEF and Verilog.
+ocstrip is a transistor-level cell layout synthesiser for IHP SG13G2. It reads the SPICE netlist that xschem writes for a cell and draws, inside Magic 8.3, a layout that abuts sg13g2_stdcell in its 3.78 um row. The repository also holds the cells it makes for carry-save arithmetic (an XOR/XNOR module, a multiplexer, a full adder and the even 4-2 compressor) with the views a digital flow takes: netlist, Magic layout, LEF and Verilog.
 
 ## Setting up and testing
 
 On a machine with the tools below, these two commands are the whole set-up:
 
     make          # netlists, layouts, LEF and Verilog of every cell, under build/
-    make test     # the project's tests, drc and lvs of the test cells, then signoff run signoff/ocstrip.toml
+    make test     # the project's tests, the proof, drc and lvs of the test cells, then signoff run signoff/ocstrip.toml
 
-`make test` fails when any test or any sign-off run fails. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only.
+`make test` fails when any test or any sign-off run fails. `make test` draws the cells and the test cells JOBS at a time, and tests/run.sh runs the tests of tests/list side by side, at most TEST_JOBS at a time, and reports each in list order with its log in build/log. Both counts are one a core unless set. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only.
 
-ocs_case_cmp42e, an even 4-2 compressor of 76 transistors, is a hierarchical xschem schematic of three ocs_xnx2_1 and one ocs_mux2t_1 instance and a carry stage (COUT and CRY as AOI gates with inverters). `make cases` netlists it into build/cases/netlist with `views/netlist.sh CELL OUTDIR FOLDER`, and tests/cells/test_cmp42e_case.sh simulates that netlist in all 32 input states against its Verilog model and the plan's function. It is not routed yet, so tests/ocstrip/test_cmp42e.sh draws it as a listed miss, and its drc and lvs in signoff/cases.toml and its logic in signoff/cases_logic.toml (run by `make test` with `--only logic`) stand open in signoff/pending. `make views` copies the built views into cells/NAME/, where they are committed.
+ocs_case_cmp42e, an even 4-2 compressor of 76 transistors, is a hierarchical xschem schematic of three ocs_xnx2_1 and one ocs_mux2t_1 instance and a carry stage (COUT and CRY as AOI gates with inverters), kept as a harder case beside the library's 60-transistor ocs_cmp42e_1. `make cases` netlists it into build/cases/netlist with `views/netlist.sh CELL OUTDIR FOLDER`, and tests/cells/test_cmp42e_case.sh simulates that netlist in all 32 input states against its Verilog model and the plan's function. It is not routed, even with the counts that ocstrip gives 76 fingers, so tests/ocstrip/test_cmp42e.sh draws it as a listed miss, and its drc and lvs in signoff/cases.toml and its logic in signoff/cases_logic.toml (run by `make test` with `--only logic`) stand open in signoff/pending. `make views` copies the built views into cells/NAME/, where they are committed.
 
 Every target runs one Python, `$PYTHON_EXE` where it is set and python3 otherwise, and it must carry the klayout module. The tests pass with the system python3 (klayout 0.30.8) and with `$PYTHON_EXE` (klayout 0.30.12). Set `PYTHON=...` on the make command line to choose another. Every target also sets PDK=ihp-sg13g2 for the programs it starts, because the kit's ngspice and Magic set-up read PDK and the shell may name another kit.
 
@@ -22,21 +22,44 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/i
 | `signoff` | sign-off of every cell: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt |
 | Magic 8.3 | the synthesiser, GDS and LEF output |
 | xschem 3.4 | netlists from the schematics |
-| ngspice | the bench in benches/, run by `signoff`, and the compressor case's test |
+| ngspice | the bench in benches/, run by `signoff`, the compressor tests and the timed transient (benches/big_transient.sh) |
 | Python 3 with the klayout module | the rule table, the row template and ladder tests |
 | pgrep (procps) | the test of ocstrip/run.sh under a signal |
-| tclsh 8.6, Icarus Verilog | unit tests, the Verilog check and the compressor case's model |
+| tclsh 8.6, Icarus Verilog | unit tests, the proof, the Verilog check and the compressor models |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ocstrip.toml` means the library is signed off. While rows stand in signoff/pending, the last line is `SIGNOFF OPEN`, and no release is cut. The `roadmap:` rows of that file list every cell, view, study item and fault of the plan that is not built yet.
 
 ## Cells
 
-| Cell | Function | Transistors | Width (sites) | Kit cell | Kit width (sites) |
-|---|---|---|---|---|---|
-| ocs_xnx2_1 | X = A ^ B and XN = !(A ^ B), both static CMOS outputs | 12 | 14 | xor2_1 beside xnor2_1 | 16 |
-| ocs_mux2t_1 | X = S ? A1 : A0, input inverters, transmission gates, output inverter | 12 | 13 | mux2_1 | 10 |
+| Cell | Function | Transistors | Width (sites) | Breaks | Splits | Routing passes | Compared with | Its width (sites) |
+|---|---|---|---|---|---|---|---|---|
+| ocs_xnx2_1 | X = A ^ B and XN = !(A ^ B), both static CMOS outputs | 12 | 14 | 1 | 0 | 12 | xor2_1 beside xnor2_1 | 16 |
+| ocs_mux2t_1 | X = S ? A1 : A0, input inverters, transmission gates, output inverter | 12 | 13 | 0 | 0 | 16 | mux2_1 | 10 |
+| ocs_fa_1 | full adder: SUM = A ^ B ^ CIN, COUT = A B + CIN (A ^ B) | 26 | 33 | 5 | 1 | 21 | Yosys mapping | 28 |
+| ocs_cmp42e_1 | even 4-2 compressor: SUM = P ^ CIN, CRY = P ? CIN : (k == 4), COUT = k >= 2 | 60 | 110 | 13 | 23 | 33 | Yosys mapping | 67 |
 
-The widths, transistor counts and break counts are those that `make` wrote into build/report/NAME.order on 2026-12-20; ocs_xnx2_1 has 1 break, and ocs_mux2t_1 has none, with its transmission-gate pair in two split columns. Each of ocs_mux2t_1's six columns meets its neighbours at a contacted node, so 13 sites is the least width of its circuit on the site grid. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell).
+In the compressor, k = A + B + C + D and P = A ^ B ^ C ^ D. The widths, break counts, splits and routing passes are those that `make` wrote into build/report/NAME.order on 2026-12-21. ocs_mux2t_1 has its transmission-gate pair in two split columns. Each of its six columns meets its neighbours at a contacted node, so 13 sites is the least width of its circuit on the site grid. Every input pin of a cell drives transistor gates only, so a driver sees a fixed gate load and the Liberty tables need no driver term (tests/cells/test_input_gates.tcl checks this for every cell, expanding the compressor's subcircuits).
+
+The full adder and the compressor are built on the XOR/XNOR module with its NAND2 node brought out (M = !(A B)), so the carries are single gates of NAND nodes:
+
+| Cell | Circuit |
+|---|---|
+| ocs_fa_1 | module of A and B (X, XN, M), an inverter to CN, a transmission-gate pair selected by CIN between X and XN with an inverter to SUM, and COUT = !(M (CN + XN)) as an OAI21 |
+| ocs_cmp42e_1 | modules of A and B (X1, MAB) and of C and D (X2, MCD), a third module of X1 and X2 (P, PN, M3), COUT = !(MAB MCD M3) as a NAND3, a gate pair selected by CIN between P and PN with an inverter to SUM, and CRY = !(P CN + PN (MAB + MCD)) as a 10-transistor AOI |
+
+Every output is driven by a static CMOS gate, and the transmission gates pass only nodes that such gates drive. tests/cells/test_cmp42e_cell.sh simulates the compressor's schematic netlist in ngspice in all 32 input states at the typical (1.2 V, 25 C) and slow (ss, 1.08 V, 125 C) corners, and `signoff`'s logic check does the same on the extracted layouts of all four cells.
+
+The Yosys widths are the mapping of the cell's Verilog view (build/verilog/NAME.v) onto sg13g2_stdcell with `yosys -p "read_verilog NAME.v; synth -top NAME; abc -liberty LIB; stat -liberty LIB"`, LIB being the kit's sg13g2_stdcell_typ_1p20V_25C.lib, in Yosys 0.69 on 2026-12-21: 50.80 um2 (28 sites) for the full adder, as two xnor2_1, o21ai_1, nand2_1 and inv_1, and 121.53 um2 (67 sites, 12 cells) for the compressor. The figures given when the cells were planned, 27 and 64 sites, were not reproduced with this command. The compressor is 1.64 times its mapping, because its 60 transistors cross more nets at a column boundary than the router's tracks hold and the router widens it by 23 split sites (doc/routing.rst). It routes only with the larger counts that ocstrip gives a cell of more than 30 fingers.
+
+One characterisation transient of the compressor's extracted netlist, seven copies at the kit's seven loads with the slowest input transition at the slow corner, takes 55 s on one ngspice thread (benches/big_transient.sh, doc/design_review.rst R5).
+
+### The proof
+
+`make proof` runs study/proof.tcl over cells/. For every compressor (a cell named ocs_cmp42*, with inputs A, B, C, D and CIN and outputs SUM, CRY and COUT) it evaluates the functions of cells/NAME/NAME.tcl on all 32 input vectors, checks that SUM + 2 (CRY + COUT) equals the count of ones, and checks that COUT does not depend on CIN. For every full adder (ocs_fa_*, inputs A, B and CIN) it checks SUM + 2 COUT on all 8 vectors. It fails on a missing NAME.tcl, a missing or unparsed function, pins other than the kind's, and any vector that breaks the identity, naming the cell and the vector, and it writes build/report/proof.txt only when every cell passes. tests/study/test_proof.tcl holds a case of each, with the cells under test written from tests/cases/proof/.
+
+### Planted faults
+
+Two [[fault]] entries in signoff/ocstrip.toml guard the compressor. tests/faults/cmp42e_cin_swap.patch exchanges CIN and A at the compressor's inputs in its schematic, and its build (`make build/mag/ocs_cmp42e_1.mag`) redraws that cell alone, which must fail `logic`. tests/faults/cmp42e_function_swap.patch makes the same exchange in the cell's functions, which must fail `make proof`.
 
 ## How a cell is drawn
 
@@ -71,14 +94,14 @@ Every search is bounded by a count, so that no netlist can keep Magic busy witho
 | sweeps | 24 a run |
 | column scores | 769,000 a cell: 40,000 for the stage search, 40,000 for the windowed moves at stage edges, 40,000 for the second search by overflow, and 649,000 for the improvement runs, 6,122 a run |
 | kept orders | 8 |
-| negotiation passes | 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes; a placement still gaining at its 30th pass goes on while each pass brings a new fewest count, up to 60 |
-| unsplit placements | each kept order near and then far, after one routes only the narrower ones, and a placement after the first is started only while at most 1,000,000 grid visits have been spent |
-| split placements | at most 2, each split in up to 6 rounds and at most 16 times |
-| grid visits | 2,000,000 for the whole cell |
+| negotiation passes | 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes; a placement still gaining at its 30th pass goes on while each pass brings a new fewest count, up to 60; above 30 fingers a split placement takes 5 passes for every 3 fingers (100 for ocs_cmp42e_1), up to twice that while gaining, with a stall of a fifth of them |
+| unsplit placements | each kept order near and then far, after one routes only the narrower ones, and a placement after the first is started only while at most half of the cell's grid visits have been spent |
+| split placements | at most 2, each split in up to 6 rounds and at most 16 times, or 2 times for every 5 fingers where that is more (24 for ocs_cmp42e_1) |
+| grid visits | 2,000,000 for a cell of up to 30 fingers, and above that 2,000,000 x (fingers / 30)^3, at most 16,000,000 |
 
 A run checks its share before it scores an order and stops when that order's columns would take it past 6,122, so it never scores more, and every other search checks its own part of the cell's count the same way. A share smaller than the finger limit is refused, because the starting order of a run must fit in it.
 
-A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops with status 1 and `ocstrip: worst_fingers: route: routing stopped at the limit of 2000000 grid visits`, and tests/ocstrip/test_worst.sh asserts that message. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
+A netlist of 96 fingers, each in a column of its own (tests/cases/limits/worst_fingers.spice), stops with status 1 and `ocstrip: worst_fingers: route: routing stopped at the limit of 16000000 grid visits`, and tests/ocstrip/test_worst.sh asserts that message. ocstrip/run.sh ends Magic when it is itself stopped by a signal, and keeps no view of that cell.
 
 ### Refused netlists
 
@@ -101,11 +124,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-20 on this project's 8-core machine (`make ladder LADDER_WORKERS=7`, ocstrip sources 2614f133df85, with the stage ordering, poly wires without pads and the rail channels) took 10 min 46 s and ended with this summary:
+The run of 2026-12-21 on this project's 8-core machine (`make ladder LADDER_WORKERS=6`, ocstrip sources 90b329c409af, with the split and visit counts that grow with a cell's fingers) took 19 min 19 s, while `make` drew ocs_cmp42e_1 beside it, and ended with this summary:
 
-    drawn 64 of 84 (64 of 73 accepted), clean 64 of 84 (64 of 73 accepted), median width ratio 1.43 over clean cells, break count the plan's on all 64 drawn, wall time 646 s
+    drawn 64 of 84 (64 of 73 accepted), clean 64 of 84 (64 of 73 accepted), median width ratio 1.43 over clean cells, break count the plan's on all 64 drawn, wall time 1159 s
 
-Every drawn cell was clean. The nine that were not routed are the flip-flops of 32 to 48 devices, and signoff/pending lists them. mux4_1 is drawn in 51 sites after 12 splits. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The run before the stage ordering (sources 929ced981ba0) had 63 cells clean with a median ratio of 1.44 and widths that add to 914 sites; the same 63 add to 921 here, because ebufn_2 is 2 sites narrower (14) and slgcp_1 9 sites wider (41, after 8 splits, where it took 32 after 3), which signoff/pending lists. Splits over the whole ladder went from 3 (slgcp_1) to 20 (slgcp_1 8, mux4_1 12). Before fingers of unequal width shared diffusion and before split-gate columns (sources fc8d457035a7) the widths of the 63 added to 1020. The widest ratios are mux4_1 (2.43), slgcp_1 (2.41) and einvn_8 (2.27). Of the 64 clean cells, 45 have no break, and their median ratio is 1.40.
+Every drawn cell was clean, and every width and break count is that of the run of sources 2614f133df85, because the counts change only for cells of more than 30 fingers. The nine that were not routed are the flip-flops of 32 to 48 devices, and signoff/pending lists them. Eight of them now end with shared nodes after 15 to 20 splits and 39 to 66 passes, after 176 to 436 s each, where they ended at 2,000,000 visits before, and dfrbpq_2 ends at its 2,911,407 visits. mux4_1 is drawn in 51 sites after 12 splits. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The run before the stage ordering (sources 929ced981ba0) had 63 cells clean with a median ratio of 1.44 and widths that add to 914 sites; the same 63 add to 921 here, because ebufn_2 is 2 sites narrower (14) and slgcp_1 9 sites wider (41, after 8 splits, where it took 32 after 3), which signoff/pending lists. Splits over the whole ladder went from 3 (slgcp_1) to 20 (slgcp_1 8, mux4_1 12). Before fingers of unequal width shared diffusion and before split-gate columns (sources fc8d457035a7) the widths of the 63 added to 1020. The widest ratios are mux4_1 (2.43), slgcp_1 (2.41) and einvn_8 (2.27). Of the 64 clean cells, 45 have no break, and their median ratio is 1.40.
 
 The ratio to the kit's hand layouts is a figure, not a bound, because the plan's pitch model cannot reach the kit's widths. Poly lines sit on the 0.48 um site grid, so a contacted node costs two sites (0.96 um), where the kit's hand cells place gates 0.51 um apart across a contact. The bound is the least width of the pitch model itself (1, 2 or 3 sites a boundary), found by the same exact search over pairings, orders and orientations as the break count. It stands open in signoff/pending (benchmark:ladder_width_floor) until the exact peer computes it.
 
