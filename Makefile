@@ -83,7 +83,8 @@ signoff: all
 	signoff run signoff/ocstrip.toml
 
 # Cells and cases are drawn side by side, JOBS at a time (one a core unless set)
-JOBS ?= $(shell nproc)
+# nproc alone would give 1 under OMP_NUM_THREADS=1, which every ngspice run sets
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # Run every test, drc and lvs of the test cells, then sign-off, and fail when any fails
 test:

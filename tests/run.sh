@@ -100,7 +100,8 @@ done < "$missing"
 
 # Run the tests side by side, at most TEST_JOBS at a time (default: one a core), each with its log
 # in build/log; the outcomes are read in list order once all have ended
-jobs=${TEST_JOBS:-$(nproc)}
+# nproc alone would give 1 under OMP_NUM_THREADS=1, which CI sets for ngspice
+jobs=${TEST_JOBS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 if [[ ! $jobs =~ ^[1-9][0-9]*$ ]]; then
     echo "run.sh: TEST_JOBS must be a whole number of at least 1, not '$jobs'" >&2
     exit 2

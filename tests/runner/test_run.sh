@@ -186,6 +186,12 @@ else
     fail "three jobs report otherwise than one job"
 fi
 
+# Take one job a core by default, whatever OMP_NUM_THREADS says
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+run_case default_jobs "plain bash -c 'exit 0'" "" env -u TEST_JOBS OMP_NUM_THREADS=1
+expect_status default_jobs 0
+expect_output default_jobs "running 1 tests, at most $cores at a time"
+
 # Refuse a job count that is not a whole number of at least 1
 for jobs in 0 x; do
     run_case bad_jobs_$jobs "plain bash -c 'exit 0'" "" env TEST_JOBS=$jobs
