@@ -140,7 +140,7 @@ The work of one cell is bounded by counts, so the same input always gives the sa
    * - Negotiation passes
      - 30 a placement, and fewer when 10 passes in a row bring no new fewest count of shared nodes; a placement still gaining at its 30th pass goes on while each pass brings a new fewest count, up to 60
    * - Unsplit placements
-     - each kept order near and then far, after one routes only the narrower ones, and a placement after the first only while at most 1,000,000 grid visits have been spent
+     - each kept order near and then far, after one routes only the narrower ones, and a placement after the first only while at most half of the cell's grid visits have been spent
    * - Split placements
      - at most 2, each in up to 6 rounds and with at most 16 splits, or 2 for every 5 fingers where that is more (24 for 60 fingers)
    * - Split negotiation passes
