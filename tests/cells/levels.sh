@@ -141,3 +141,24 @@ flat_count() {
             print own[top] + 0
         }' "$netlist"
 }
+
+# Netlist a schematic into $work/netlist and check the transistors its top flattens to
+# Usage: netlist_and_count COUNT [FOLDER]; sets netlist, and stops the test when netlisting fails.
+netlist_and_count() {
+    local expected=$1 folder=${2:-} devices
+    echo "$test_name: netlisting $cell${folder:+ from $folder}"
+    netlist=$work/netlist/$cell.spice
+    if ! (cd "$root" && views/netlist.sh "$cell" "$work/netlist" $folder) >"$work/netlist.log" 2>&1; then
+        sed 's/^/    /' "$work/netlist.log"
+        fail "views/netlist.sh failed on $cell"
+        finish
+        exit 1
+    fi
+    pass "netlisted $cell"
+    devices=$(flat_count "$netlist" "$cell")
+    if [[ $devices -eq $expected ]]; then
+        pass "$cell flattens to $expected transistors"
+    else
+        fail "$cell flattens to $devices transistors, not $expected"
+    fi
+}

@@ -14,24 +14,8 @@ corner=tt
 temperature=25
 source "$(dirname "${BASH_SOURCE[0]}")/levels.sh"
 
-# Netlist the schematic
-echo "$test_name: netlisting $cell from $folder"
-netlist=$work/netlist/$cell.spice
-if ! (cd "$root" && views/netlist.sh "$cell" "$work/netlist" "$folder") >"$work/netlist.log" 2>&1; then
-    sed 's/^/    /' "$work/netlist.log"
-    fail "views/netlist.sh failed on $cell"
-    finish
-    exit 1
-fi
-pass "netlisted $cell"
-
-# Count the transistors that the top flattens to
-devices=$(flat_count "$netlist" "$cell")
-if [[ $devices -eq 76 ]]; then
-    pass "$cell flattens to 76 transistors"
-else
-    fail "$cell flattens to $devices transistors, not 76"
-fi
+# Netlist the schematic and count its transistors
+netlist_and_count 76 "$folder"
 
 # Compare the model with the plan's function
 plan_levels "$work/plan.txt"

@@ -9,24 +9,8 @@ cell=ocs_cmp42e_1
 step_ns=2
 source "$(dirname "${BASH_SOURCE[0]}")/levels.sh"
 
-# Netlist the schematic
-echo "$test_name: netlisting $cell"
-netlist=$work/netlist/$cell.spice
-if ! (cd "$root" && views/netlist.sh "$cell" "$work/netlist") >"$work/netlist.log" 2>&1; then
-    sed 's/^/    /' "$work/netlist.log"
-    fail "views/netlist.sh failed on $cell"
-    finish
-    exit 1
-fi
-pass "netlisted $cell"
-
-# Count the transistors that the top flattens to
-devices=$(flat_count "$netlist" "$cell")
-if [[ $devices -eq 60 ]]; then
-    pass "$cell flattens to 60 transistors"
-else
-    fail "$cell flattens to $devices transistors, not 60"
-fi
+# Netlist the schematic and count its transistors
+netlist_and_count 60
 
 # Write the Verilog view from the cell's functions and compare it with the plan
 if ! (cd "$root" && tclsh views/verilog.tcl "$cell" "$work/$cell.v") >"$work/verilog.log" 2>&1; then
