@@ -26,7 +26,7 @@ LAYOUTS := $(CELLS:%=$(BUILD)/mag/%.mag)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CASE_LAYOUTS := $(CASES:%=$(BUILD)/cases/mag/%.mag)
 
-.PHONY: all netlists layouts verilog views cases proof test unit signoff ladder clean python-path
+.PHONY: all netlists layouts verilog views cases proof check-drawn test unit signoff ladder clean python-path
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -66,6 +66,10 @@ $(BUILD)/verilog/%.v: cells/$$*/$$*.tcl views/verilog.tcl
 proof:
 	tclsh study/proof.tcl cells $(BUILD)/report/proof.txt
 
+# Compare the drawn rails, wells, ties and pSD boxes with the row template; the fault draw_vdd_rail_low runs it
+check-drawn:
+	$(PYTHON) tests/tech/test_drawn.py Comparison DrawnCells
+
 tech/rules.tcl: tech/rules.py
 	$(PYTHON) tech/rules.py
 
@@ -87,13 +91,19 @@ signoff: all
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # Run every test, drc and lvs of the test cells, then sign-off, and fail when any fails
+# Each step prints its wall time, for the CI budget in doc/budget.md
 test:
-	$(MAKE) --no-print-directory -j$(JOBS) all cases
-	status=0; bash tests/run.sh || status=1; \
-	$(MAKE) --no-print-directory proof || status=1; \
-	signoff run signoff/cases.toml --only drc,lvs || status=1; \
-	signoff run signoff/cases_logic.toml --only logic || status=1; \
-	signoff run signoff/ocstrip.toml || status=1; \
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$(JOBS) all cases || exit 1; \
+	echo "== time: netlists and layouts $$(( $$(date +%s) - start )) s"
+	@status=0; \
+	step() { local name=$$1 start=$$(date +%s); shift; "$$@" || status=1; \
+	    echo "== time: $$name $$(( $$(date +%s) - start )) s"; }; \
+	step tests bash tests/run.sh; \
+	step proof $(MAKE) --no-print-directory proof; \
+	step "signoff cases" signoff run signoff/cases.toml --only drc,lvs; \
+	step "signoff cases_logic" signoff run signoff/cases_logic.toml --only logic; \
+	step "signoff ocstrip" signoff run signoff/ocstrip.toml; \
 	exit $$status
 
 # Draw every cell of the kit's CDL under build/ladder and write reports/ladder.csv

@@ -1,8 +1,5 @@
 #!/bin/bash
-# Time one characterisation transient of a compressor
-# usage: benches/big_transient.sh NETLIST CELL RUNFOLDER
-# One deck holds one copy of the cell for each of the kit's seven loads, with A ramped up and down
-# at the kit's slowest input transition and B, C, D and CIN low, at the slow corner on one thread.
+# Compressor transient timing
 
 set -uo pipefail
 if [[ $# -ne 3 ]]; then
@@ -20,12 +17,14 @@ vdd=1.08
 ramp_ps=$(awk 'BEGIN { printf "%d", 2507.4 / 0.6 }')
 loads="0.001 0.0234 0.039 0.0648 0.108 0.18 0.3"
 
-# Write the deck with the kit's models and a one-thread set-up
+# Write the one-thread set-up with the kit's models
 {
     cat "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     echo "set num_threads=1"
 } >"$run/.spiceinit"
 sed 's/^M/XM/' "$netlist" >"$run/$cell.spice"
+
+# Write one copy a load, A ramped at the slowest transition and the other inputs low
 {
     echo "$cell transient at the slow corner, seven loads, slowest input transition"
     echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss"

@@ -1,7 +1,38 @@
 Design review
 =============
 
-The plan of ocstrip was read by three reviewers (R1 to R11), a second reading of the plan and the specification added three cases (S1 to S3), a second round of review, of the plan's routing and width sections, added R12 to R15, and a fault-hunting review of the placement and routing model for big cells (doc/routing.rst and its code) added R16 to R24, a review session of the cell width work (unequal fingers and split-gate columns) added R25 to R30, a second review of the project as it ran (main at b7f06d8) added V1 to V8, the plan's third round, on large cells, added L1 to L5, and a review of the stage ordering that carries out L3 to L5 added W1 to W10, and a review of the poly wires without pads, the rail channels and the new crossing count added C1 to C9. This page keeps every finding with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it. The same parts stand as ``roadmap:`` rows in signoff/pending.
+This page keeps every review finding of ocstrip with the case that fails, its severity, the fix that was made, and the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it, and the same parts stand as ``roadmap:`` rows in signoff/pending.
+
+The findings are numbered by the review that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Ids
+     - Review
+   * - R1 to R11
+     - the plan, by three reviewers
+   * - S1 to S3
+     - a second reading of the plan and the specification
+   * - R12 to R15
+     - the second round, on the plan's routing and width sections
+   * - R16 to R24
+     - the placement and routing model for big cells (doc/routing.rst and its code)
+   * - R25 to R30
+     - the cell width work (unequal fingers and split-gate columns)
+   * - V1 to V8
+     - the project as it ran, main at b7f06d8
+   * - L1 to L5
+     - the plan's third round, on large cells
+   * - W1 to W10
+     - the stage ordering that carries out L3 to L5
+   * - C1 to C9
+     - the poly wires without pads, the rail channels and the crossing count
+   * - P1, P2 and B1 to B4
+     - the project's own sign-off runs and the big-cell work
+   * - T1 to T10
+     - the third review of the project, main at bd1773b
 
 Summary
 -------
@@ -325,6 +356,56 @@ Summary
      - wrong statement
      - fixed
      - doc/routing.rst, signoff/pending and tests/ocstrip/test_channels.tcl as corrected
+   * - T1
+     - The stage arrangements' improvement runs are unguarded
+     - untested code
+     - fixed
+     - order.share_all_runs (exactly 2 x (49 + k) main runs) and arrange.main_runs in tests/ocstrip/
+   * - T2
+     - The test runner's job cap is unguarded
+     - untested code
+     - fixed
+     - the lock cases cap_1 and cap_2 in tests/runner/test_run.sh
+   * - T3
+     - Two compressor tests repeat ``signoff``'s logic check in ngspice
+     - repeated check
+     - fixed
+     - tests/cells/test_cmp42e_cell.sh and test_cmp42e_case.sh, now the functions against the plan's table and the transistor counts
+   * - T4
+     - The pin boundary pick and the two-placement overflow are tested in one order only
+     - untested code
+     - fixed
+     - pins.roomiest_middle, pins.roomiest_end, order.overflow_lower_placement and order.far_never_roomier
+   * - T5
+     - The channel-to-track penalty of the router is unguarded
+     - untested code
+     - fixed
+     - channel.partner_owned in tests/ocstrip/test_channels.tcl
+   * - T6
+     - The proof's refusal of an extra pin is untested
+     - untested code
+     - fixed
+     - the extra_output and extra_input cases of tests/study/test_proof.tcl
+   * - T7
+     - Listed misses accept any routing failure, and a listed test that passes only prints a note
+     - hides a regression
+     - fixed
+     - the pending figures in test_fa56.sh, test_cmp42e.sh and test_tg2ser.tcl, and the listed_pass and pending cases of tests/runner/test_run.sh
+   * - T8
+     - A rail drawn one step low and a diode-connected PMOS in ocs_fa_1 pass every check
+     - blocks sign-off if missed
+     - fixed
+     - tests/tech/test_drawn.py, the idd_static spec rows, the width rows, and the faults draw_vdd_rail_low and fa_p7_gate_cn
+   * - T9
+     - Files begin with usage or history, and the README and this page hold run history
+     - style
+     - fixed
+     - the files as reworded
+   * - T10
+     - CI on two cores is not measured by the project
+     - breaks a requirement
+     - fixed
+     - doc/budget.md, from clean-clone runs on two and eight cores
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
      - blocks sign-off
@@ -630,3 +711,39 @@ B3 Routing depends on the nets' names
 
 B4 Twin orders of equal instances
    Two instances of one subcircuit give kept orders that differ only by which instance stands where, with equal scores, so half of the compressor's eight kept orders were twins of the other half. Open.
+
+Third review of the project
+---------------------------
+
+A review of main at bd1773b planted changes in scratch clones and ran the tests against each. Every finding below names the planted change that the new test fails on.
+
+T1 Arrangement runs
+   With the three lines that start an improvement run from each kept stage arrangement removed, every ordering test passed, because order.share_all_runs accepted 98 to 106 main runs. It now asks for exactly 2 x (49 + k) runs, k read from order::arrange, and arrange.main_runs checks on ocs_case_fa28 (k = 3) that runs 50 to 52 of each set start from the arrangements in order.
+
+T2 Job cap
+   With the runner's cap removed every test started at once, and the runner test only read the printed cap. Two listed commands now take one lock folder for a second each, and under TEST_JOBS=1 both must pass, while under TEST_JOBS=2 one must find the lock taken.
+
+T3 Repeated logic check
+   The compressor tests simulated all 32 states at both corners, as ``signoff`` logic does on the extracted layout. They now compare the functions with the plan's table and count the transistors, and take under a second. The case's schematic is compared with its model only by cases_logic, which stays open until the case routes.
+
+T4 Picks in one order
+   pin_blocks passed with the first boundary taken instead of the roomiest, and overflow passed with the near placement alone. The new pin cases have their single roomiest boundary in the middle and at the end, each with its mirror. No pair of the kit's widths gives a shorter far join (order.far_never_roomier walks every pair in 5 nm steps), so order.overflow_lower_placement swaps the two placements' joins with a stub to show that the lower count is kept.
+
+T5 Partner penalty
+   With the penalty for entering a channel node whose partner another net owns deleted, the router tests passed. channel.partner_owned forces a net through such a node with one Metal1 track open and fails when the route stays in the channel.
+
+T6 Extra pins in the proof
+   With the loop that refuses an output outside the kind's deleted, the proof tests passed, and the message read "a adder". Cases with an extra output and an extra input now fail with the cell and the pin named.
+
+T7 Listed misses
+   A change that left 80 shared nodes in ocs_case_fa56 instead of 7 still counted as its listed miss. Each routing miss now parses the shared count and prints its listed line only when it is no worse than its figure in signoff/pending, and a listed test that passes fails the run. The review of tg2ser's figure found its last split placement at 1 shared node, not 2, and the figure was lowered.
+
+T8 Faults that pass the gate
+   A VDD rail drawn 0.005 um low, and P7 of ocs_fa_1 gated by CN (146 uA from VDD with CIN high, 55 sites against 33), passed drc, abutment, lvs, pex, lef, original, logic and rebuilt. tests/tech/test_drawn.py compares every drawn cell with the row template, benches/idd_static.sp bounds each cell's static current in every state, and a width row holds each cell at its present width. Both faults are [[fault]] entries. The drawn test also found pSD 0.005 um past the template's PMOS box at both ends of every cell, which stays a listed miss (test:drawn_psd in signoff/pending).
+
+T9 Style
+   benches/big_transient.sh and tests/cells/levels.sh began with usage and summary text, the README's ladder section and this page's opening carried run history, and a comment in order::run told how the search used to work. Each was reworded.
+
+T10 CI on two cores
+   A clean clone of bd1773b on two cores of a loaded machine passed in 57 minutes, 33 of them in tests/ocstrip/test_worst.sh. doc/budget.md gives each step's time on two and eight cores with the runs that measured it.
+

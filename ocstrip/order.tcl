@@ -930,15 +930,15 @@ proc order::next_edge {columns position} {
 }
 
 # Order columns from a fixed seed and a fixed number of tries; keep the best distinct orders
-# The tries run twice from the same seed: first with no new pairings, as the search was before
-# split columns, and then with them. A cell of more than one stage adds the arrangements of its
-# stages as starting orders of both, and windowed moves at the stage edges of the best results.
+# The tries run twice from the same seed, first with no new pairings and then with them. A cell of
+# more than one stage adds the arrangements of its stages as starting orders of both, and windowed
+# moves at the stage edges of the best results.
 # The best order of the first run is kept second among the candidates at the latest, because
 # split columns take Metal1 tracks that routing may need.
 # When the best order still overflows, a second search ranks crossing overflow first, then sites,
 # then breaks, because a break costs three sites and a contacted node two. The kept orders then
-# alternate between the two rankings, the main one first, because the crossing count leaves out
-# pins and joins: on ocs_case_fa28 its orders of overflow 0 routed worse than those of 1.
+# alternate between the two rankings, the main one first, because an order that does not overflow
+# may still fail to route.
 proc order::run {fingers ports} {
     variable seed
     variable tries
@@ -1015,7 +1015,7 @@ proc order::run {fingers ports} {
             }
         }
 
-        # alternate the two rankings, the main one first
+        # interleave the main and overflow rankings
         set second [lsort -command [list order::compare_by overflow] [concat $second $found]]
         set both {}
         foreach main $sorted other $second {

@@ -37,7 +37,7 @@ proc proof::check {cell path} {
         error "$cell: $pins"
     }
 
-    # pins must be exactly the kind's
+    # refuse pins other than the kind's
     set haveInputs {}
     set haveOutputs {}
     dict for {pin attributes} $pins {
@@ -47,8 +47,15 @@ proc proof::check {cell path} {
             lappend haveOutputs $pin
         }
     }
-    if {[lsort $haveInputs] ne [lsort $inputs]} {
-        error "$cell: inputs are {$haveInputs}, a $kind has {$inputs}"
+    foreach pin $inputs {
+        if {$pin ni $haveInputs} {
+            error "$cell: $kind input $pin is missing"
+        }
+    }
+    foreach pin $haveInputs {
+        if {$pin ni $inputs} {
+            error "$cell: input $pin is not one of the $kind inputs ([series $inputs])"
+        }
     }
     foreach pin [dict keys $weights] {
         if {$pin ni $haveOutputs} {
@@ -57,7 +64,7 @@ proc proof::check {cell path} {
     }
     foreach pin $haveOutputs {
         if {![dict exists $weights $pin]} {
-            error "$cell: output $pin is not an output of a $kind"
+            error "$cell: output $pin is not one of the $kind outputs ([series [dict keys $weights]])"
         }
     }
 
@@ -116,6 +123,13 @@ proc proof::weighted {weights} {
         lappend terms [expr {$weight == 1 ? $pin : "$weight $pin"}]
     }
     return $terms
+}
+
+proc proof::series {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
 proc proof::vector_text {levels} {

@@ -116,7 +116,11 @@ for i in "${!names[@]}"; do
         wait -n
         running=$((running - 1))
     fi
-    (bash -c "${commands[i]}" > "$log" 2>&1 < /dev/null; echo $? > "$log.status") &
+    (
+        started=$(date +%s)
+        bash -c "${commands[i]}" > "$log" 2>&1 < /dev/null
+        echo "$? $(( $(date +%s) - started ))" > "$log.status"
+    ) &
     running=$((running + 1))
 done
 wait
@@ -128,20 +132,24 @@ for i in "${!names[@]}"; do
     name=${names[i]}
     command=${commands[i]}
     log=build/log/test.$name.log
-    echo "== $name: $command"
-    status=$(cat "$log.status" 2>/dev/null)
+    status= seconds=
+    read -r status seconds 2>/dev/null < "$log.status"
     rm -f "$log.status"
     if [[ ! $status =~ ^[0-9]+$ ]]; then
         status=127
     fi
+    echo "== $name: $command (${seconds:-unknown} s)"
 
     # Sort the outcome: a pass, a listed miss with its own message, or a failure
-    if [[ $status -eq 0 ]]; then
+    # A listed test that passes fails the run, so that its pending row cannot outlive the miss.
+    if [[ $status -eq 0 && -n ${messages[$name]+x} ]]; then
+        echo "   FAIL (status 0, but listed in $missing_name)"
+        echo "   $name is listed in $missing_name but passed; remove its row there and its row in signoff/pending in the same change"
+        failed=$((failed + 1))
+        continue
+    elif [[ $status -eq 0 ]]; then
         echo "   pass"
         passed=$((passed + 1))
-        if [[ -n ${messages[$name]+x} ]]; then
-            echo "   note: $name is listed in $missing_name but passed; remove its row"
-        fi
         continue
     fi
     if [[ $status -eq 126 || $status -eq 127 ]]; then

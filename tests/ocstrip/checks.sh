@@ -87,13 +87,71 @@ draw_case() {
     sed 's/^/    /' "$work/stdout" "$work/stderr"
 }
 
+# Give a count with its noun
+counted() {
+    if [[ $1 -eq 1 ]]; then
+        echo "1 $2"
+    else
+        echo "$1 $3"
+    fi
+}
+
+# Compare the routing failure in a run's stderr with the shared nodes that signoff/pending gives
+# Only a result no worse than the figure prints the line that tests/misses holds. More shared
+# nodes, another stage or another message fails with a line of its own.
+check_pending() {
+    local cell=$1 pending=$2 file=$3 line shared splits passes
+    local pattern="^routing failed in [0-9]+ placements? unsplit of [0-9]+ orders?, and last for order [0-9]+, (near|far) fingers, with ([0-9]+) splits? after ([0-9]+) pass(es)? \\(([0-9]+) nodes? shared\\)\$"
+    line=$(grep -m 1 "^ocstrip: $cell: " "$file")
+    if [[ -z $line ]]; then
+        fail "$cell failed without an ocstrip message, so its result cannot be compared with signoff/pending"
+        return
+    fi
+    line=${line#"ocstrip: $cell: "}
+    if [[ $line != "route: "* ]]; then
+        fail "$cell failed at another stage than the pending routing failure: $line"
+        return
+    fi
+    line=${line#"route: "}
+    if [[ $line != "routing failed in "* ]]; then
+        fail "$cell failed in routing with another message than the pending one: $line"
+        return
+    fi
+    if [[ $line == *" found no path)" ]]; then
+        fail "$cell failed in routing on a net with no path, not on shared nodes: $line"
+        return
+    fi
+    if [[ ! $line =~ $pattern ]]; then
+        fail "$cell: cannot read the count of shared nodes from: $line"
+        return
+    fi
+
+    # Compare the count with the figure
+    splits=${BASH_REMATCH[2]}
+    passes=${BASH_REMATCH[3]}
+    shared=${BASH_REMATCH[5]}
+    echo "$test_name: $cell keeps $(counted "$shared" "shared node" "shared nodes") after" \
+        "$(counted "$splits" split splits) and $(counted "$passes" pass passes), and signoff/pending gives $pending"
+    if [[ $shared -gt $pending ]]; then
+        fail "$cell is worse than signoff/pending: $shared shared nodes, more than $pending"
+        return
+    fi
+    if [[ $shared -lt $pending ]]; then
+        echo "$test_name: note: $cell keeps fewer shared nodes than its figure; lower the figure in this test and in signoff/pending together"
+    fi
+    fail "$cell is not routed, no worse than its figure in signoff/pending"
+}
+
 # Draw a case into the work folder and check its views, or fail
+# A case that is a listed miss gives the shared nodes of its pending row as a third argument.
 draw_and_check() {
-    local cell=$1 netlist=$2
+    local cell=$1 netlist=$2 pending=${3:-}
     draw_case "$cell" "$netlist" "$work/build"
     if [[ $status -eq 0 ]]; then
         check_views "$cell" "$build"
         sed 's/^/    /' "$build/report/$cell.order" | head -12
+    elif [[ -n $pending ]]; then
+        check_pending "$cell" "$pending" "$work/stderr"
     else
         fail "$cell was not drawn"
     fi

@@ -535,20 +535,26 @@ test order.share_real_run {a scored run of ocs_case_fa28 stops inside its share,
 
 # Count the columns of every run of the adder with a score that always improves and always
 # overflows, so that every search runs and every run ends at its effort. The stage searches, the
-# arrangements, the main runs (98, and two for each arrangement kept), the windowed moves and the
-# second search each stay within theirs.
+# arrangements, the main runs (2 x 49, and two for each arrangement kept), the windowed moves and
+# the second search each stay within theirs.
 proc start_run {command operation} {
     lappend ::runs [list [lindex $command 0] [lindex $command 3] 0]
 }
 
-test order.share_all_runs {no run of ocs_case_fa28 scores past its effort, and the cell stays within 769,000} -body {
+proc keep_arrangements {command code result operation} {
+    set ::arranged $result
+}
+
+test order.share_all_runs {no run of ocs_case_fa28 scores past its effort, the main runs number exactly 2 x (49 + the arrangements kept), and the cell stays within 769,000} -body {
     lassign [case_fingers ocs_case_fa28] fingers uses ports
     set ::runs {}
+    set ::arranged {}
     set ::better 0
     set ::total 0
     foreach name {order::improve order::edge_improve order::arrange} {
         trace add execution $name enter start_run
     }
+    trace add execution order::arrange leave keep_arrangements
     set code [catch {
         with_stubs {
             order::score {columns uses} {
@@ -565,10 +571,13 @@ test order.share_all_runs {no run of ocs_case_fa28 scores past its effort, and t
     foreach name {order::improve order::edge_improve order::arrange} {
         trace remove execution $name enter start_run
     }
+    trace remove execution order::arrange leave keep_arrangements
     set past [lmap run $::runs {expr {[lindex $run 2] > [lindex $run 1] ? $run : [continue]}}]
     set main [lmap run $::runs {expr {[lindex $run 1] == 6122 ? [lindex $run 2] : [continue]}}]
-    puts "share: [llength $::runs] runs, [llength $main] of them main runs of [tcl::mathfunc::min {*}$main] to [tcl::mathfunc::max {*}$main] columns, $::total columns in all"
-    list $code $past [expr {[llength $main] >= 98 && [llength $main] <= 106}] [expr {$::total <= 769000}]
-} -result {0 {} 1 1}
+    set kept [llength $::arranged]
+    puts "share: [llength $::runs] runs, [llength $main] of them main runs of [tcl::mathfunc::min {*}$main] to [tcl::mathfunc::max {*}$main] columns, arrangements kept: $kept, $::total columns in all"
+    list $code $past [expr {$kept > 0}] [expr {[llength $main] - 2 * ($order::tries + 1 + $kept)}] \
+        [expr {$::total <= 769000}]
+} -result {0 {} 1 0 1}
 
 finish_tests

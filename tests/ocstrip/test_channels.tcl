@@ -129,6 +129,37 @@ test channel.partner_shadow {net A drawn in the channel under B's gate shades B'
         [expr {"p,$site,0" in [dict get $result shadows]}]
 } -result {p,3,0 1 1}
 
+# With the Metal1 of B's column barred, A's cheapest way past it runs in the low channel, five poly
+# steps of 6 for 30. Another net's node on track 0 above the channel node under B adds the penalty
+# of 4 there. With track 4 of the column left open at a history cost of 10, a Metal1 path costs
+# 6 + 5 x 2 + 6 + 10 = 32, between the two.
+proc route_a_past {owners open} {
+    lassign [layout_of [three 0.73 1.12] three $::inOrder] layout
+    set grid [route::build $layout]
+    set site [lindex [dict get $layout positions] 1]
+    set history {}
+    for {set k 0} {$k < [dict get $grid rows]} {incr k} {
+        if {$k == $open} {
+            dict set history "m,$site,$k" 10
+        } else {
+            dict set grid fixed "m,$site,$k" " none"
+        }
+    }
+    lassign [dict get [route::terminals $layout] A] from to
+    set targets [dict create]
+    foreach node $to {
+        dict set targets $node 1
+    }
+    set state [dict create owners $owners shades {} history $history penalty 4]
+    route::reset
+    lassign [route::search $grid $state A {} $from [list targets $targets]] path info total
+    return [list $total [expr {"p,$site,-1" in $path ? "channel" : "metal"}]]
+}
+
+test channel.partner_owned {a channel node whose track 0 partner another net owns costs the penalty, and A leaves the channel for a Metal1 path of 32} -body {
+    list [route_a_past {} none] [route_a_past {p,3,0 B} none] [route_a_past {} 4] [route_a_past {p,3,0 B} 4]
+} -result {{30 channel} {34 channel} {30 channel} {32 metal}}
+
 # Crossing count: the three inverters sit at sites 1, 3 and 6 of an 8-site row (the first two share
 # VSS at a contact). A channel counts at a boundary where its open run holds a gate on both sides.
 # With a full-band N finger (0.96 um) in the middle, the low channel is closed at site 3, and the
@@ -242,6 +273,21 @@ test pins.roomiest {a pin goes to the boundary of its net with the most room, th
         [order::pin_blocks {9 9 5 9 9} [dict create X {2 2}] [dict create " pins" X] 5 [dict create X 2]] \
         [order::pin_blocks {9 9 5 9 9} [dict create X {2 2}] [dict create] 5]
 } -result {{8 8 5 9 9} {9 8 5 9 9} {9 9 5 9 9}}
+
+# A net over sites 0 to 4 has boundaries 0|1 to 3|4. Free tracks 6 7 9 9 8 leave rooms 6 7 9 8,
+# the most in the middle, and 5 6 7 8 9 leave 5 6 7 8, the most at the end. Each mirror has its
+# most at the mirrored boundary.
+proc pin_at {free} {
+    order::pin_blocks $free [dict create X {0 4}] [dict create " pins" X] 5
+}
+
+test pins.roomiest_middle {a pin goes to the one roomiest boundary in the middle of its net, and in the mirror to the mirrored one} -body {
+    list [pin_at {6 7 9 9 8}] [pin_at {8 9 9 7 6}]
+} -result {{6 7 8 8 8} {8 8 8 7 6}}
+
+test pins.roomiest_end {a pin goes to the roomiest boundary at the right end of its net, and in the mirror at the left end} -body {
+    list [pin_at {5 6 7 8 9}] [pin_at {9 8 7 6 5}]
+} -result {{5 6 7 7 8} {8 7 7 6 5}}
 
 test pins.listed {the signal ports, not the supplies, are listed as pins} -body {
     set netlist [read_text $nand2 nand2]

@@ -241,6 +241,64 @@ test order.join_at_edge {with the output column first the same columns overflow 
     order::overflow $columns [place::positions $columns $uses] $uses
 } -result 0
 
+# The count keeps the lower of the near and far placements. The joined output's fingers (0.74 and
+# 1.12 um) join across 5 tracks near and 6 far, so the far count is 4 against the near count of 2.
+# No widths of the kit give a far join shorter than a near one, so the far count is made the lower
+# one by giving each placement the other's joins.
+proc joins_as {map} {
+    set columns [crossing_order 0]
+    set uses [crossing_uses $columns]
+    set ::joinMap $map
+    rename order::join_tracks order::join_tracks_real
+    proc order::join_tracks {wN wP mode} {
+        order::join_tracks_real $wN $wP [string map $::joinMap $mode]
+    }
+    set code [catch {order::overflow $columns [place::positions $columns $uses] $uses} result]
+    rename order::join_tracks {}
+    rename order::join_tracks_real order::join_tracks
+    if {$code} {
+        return -code error $result
+    }
+    return $result
+}
+
+test order.overflow_lower_placement {the hand count is 2 with near joins and 4 with far ones, and keeps 2 whichever placement has the near joins} -body {
+    list [joins_as {far near}] [joins_as {near far}] [joins_as {}] [joins_as {near far far near}]
+} -result {2 4 2 2}
+
+# Each N width is paired with each P width in steps of 5 nm, from the narrowest that holds a
+# contact to the widest of each row
+test order.far_never_roomier {no finger width gives the far placement a shorter join or an open channel that the near one lacks} -body {
+    set widths [dict create]
+    foreach type {n p} {
+        for {set step 1} {$step * 0.005 <= [place::get bands $type widest] + 1e-9} {incr step} {
+            set w [format %.3f [expr {$step * 0.005}]]
+            if {![catch {place::finger_span $type $w far}]} {
+                dict lappend widths $type $w
+            }
+        }
+    }
+    set shorter {}
+    foreach wN [dict get $widths n] {
+        foreach wP [dict get $widths p] {
+            if {[order::join_tracks $wN $wP far] < [order::join_tracks $wN $wP near]} {
+                lappend shorter "$wN $wP"
+            }
+        }
+    }
+    set opened {}
+    foreach type {n p} {
+        foreach w [dict get $widths $type] {
+            if {[place::channel_open $type [place::finger_span $type $w far]]
+                > [place::channel_open $type [place::finger_span $type $w near]]} {
+                lappend opened "$type $w"
+            }
+        }
+    }
+    puts "placements: [llength [dict get $widths n]] N and [llength [dict get $widths p]] P widths from [lindex [dict get $widths n] 0] um"
+    list $shorter $opened
+} -result {{} {}}
+
 test order.overflow_ranks_before_width {an order that overflows ranks below one of equal breaks one site wider} -body {
     list [order::better {1 0 32 10} {1 2 31 10}] [order::better {1 2 31 10} {1 0 32 10}]
 } -result {1 0}

@@ -402,6 +402,50 @@ test second.seeds_last {with every run scoring equal, the first kept order is th
     list $code [expr {[order::order_key [dict get $ordered columns]] eq $paired}]
 } -result {0 1}
 
+# Main runs of the adder, with improvement runs that keep their start and windowed moves that
+# change nothing. Its four stages, each left in its paired order, give three kept arrangements
+# under the real score. Each set of main runs takes the paired order, then the 48 trails, then the
+# arrangements in the order they were kept.
+proc keep_arrangements {command code result operation} {
+    set ::arranged $result
+}
+
+test arrange.main_runs {each kept arrangement of the adder starts exactly one main run in each set, after the paired order and the 48 trails} -body {
+    set netlist [netlist::read [file join $::root tests/cases/cells/ocs_case_fa28/ocs_case_fa28.spice] ocs_case_fa28]
+    set fingers [fold::fingers [dict get $netlist devices] [place::limits]]
+    set share [expr {($order::count - $order::stageCount - $order::windowCount - $order::secondCount)
+        / (2 * ($order::tries + 1 + $order::arrangements))}]
+    set ::starts {}
+    set ::arranged {}
+    rename order::improve order::improve_real
+    proc order::improve {columns uses effort {rank breaks}} {
+        lappend ::starts [list $order::splitting $effort $columns]
+        return [list {0 0 5 0} $columns]
+    }
+    rename order::edge_improve order::edge_improve_real
+    proc order::edge_improve {columns uses effort {rank breaks}} {
+        return [list {0 0 5 0} $columns]
+    }
+    trace add execution order::arrange leave keep_arrangements
+    set code [catch {order::run $fingers [dict get $netlist ports]} message]
+    trace remove execution order::arrange leave keep_arrangements
+    rename order::improve {}
+    rename order::improve_real order::improve
+    rename order::edge_improve {}
+    rename order::edge_improve_real order::edge_improve
+    set kept [llength $::arranged]
+    set main [lmap start $::starts {expr {[lindex $start 1] == $share ? $start : [continue]}}]
+    set first [expr {$order::tries + 1}]
+    set sets {}
+    foreach splitting {0 1} {
+        set runs [lsearch -all -inline -index 0 $main $splitting]
+        set seeded [lmap start [lrange $runs $first end] {lindex $start 2}]
+        lappend sets [list [llength $runs] [expr {$seeded eq $::arranged}]]
+    }
+    puts "arrange: $kept arrangements kept, [llength $main] main runs; runs and arrangements in place, without and with new pairings: $sets"
+    list $code $kept [llength $main] $sets
+} -result {0 3 104 {{52 1} {52 1}}}
+
 # Score parts
 
 # Random orders of the adder, reached by random moves and new pairings from its paired order

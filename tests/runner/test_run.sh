@@ -70,6 +70,13 @@ expect_output own_message "   | ocstrip: fake: route: routing stopped at the lim
 expect_output own_message "listed misses: 1"
 expect_output own_message "1 passed, 0 failed"
 
+# Give each test's wall time in whole seconds on its header line
+if grep -qE "^== plain: bash -c 'echo plain test; exit 0' \([0-9]+ s\)$" "$output"; then
+    pass "own_message: the header of plain gives its time"
+else
+    fail "own_message: the header of plain lacks its time in whole seconds"
+fi
+
 # Count a listed test that fails with another message as a failure
 run_case other_message \
     "bounded bash -c 'echo ocstrip: fake: start: cannot read the kit magicrc; exit 1'" \
@@ -100,15 +107,86 @@ expect_output cannot_start "unreadable is listed in misses but failed without it
 reject_output cannot_start "listed miss:"
 expect_output cannot_start "0 passed, 2 failed"
 
-# Count a listed test that passes as a pass, with a note to remove its row
+# Count a listed test that passes as a failure, which asks for its rows to be removed
 run_case listed_pass \
     "fixed bash -c 'echo routing done; exit 0'" \
     "# fake was not routed
 fixed routing stopped" \
     env
-expect_status listed_pass 0
-expect_output listed_pass "note: fixed is listed in misses but passed; remove its row"
-expect_output listed_pass "1 passed, 0 failed"
+expect_status listed_pass 1
+expect_output listed_pass "FAIL (status 0, but listed in misses)"
+expect_output listed_pass "fixed is listed in misses but passed; remove its row there and its row in signoff/pending in the same change"
+reject_output listed_pass "   pass"
+expect_output listed_pass "0 passed, 1 failed"
+
+# Give the line that follows a test's heading in the runner's output
+outcome() {
+    grep -A 1 -- "^== $1: " "$output" | sed -n 2p
+}
+
+# Print the listed line of a routing case only when it keeps no more shared nodes than its figure
+mkdir -p "$work/tests/ocstrip"
+cp "$root/tests/ocstrip/checks.sh" "$work/tests/ocstrip/checks.sh"
+cat > "$work/tests/pending_case.sh" << 'EOF'
+test_name=test_fake
+source "$(dirname "${BASH_SOURCE[0]}")/ocstrip/checks.sh"
+printf 'magic: loading the technology\n%s\n' "$1" > "$work/stderr"
+check_pending ocs_fake 7 "$work/stderr"
+finish
+EOF
+failure="ocstrip: ocs_fake: route: routing failed in 4 placements unsplit of 2 orders, and last for order 1, far fingers, with 22 splits after 41 passes"
+listed_line="test_fake: FAIL: ocs_fake is not routed, no worse than its figure in signoff/pending"
+pending_list=
+pending_misses=
+for row in \
+    "equal|$failure (7 nodes shared)" \
+    "fewer|$failure (1 node shared)" \
+    "more|$failure (80 nodes shared)" \
+    "no_path|$failure (net B found no path)" \
+    "unread|$failure (many nodes shared)" \
+    "visits|ocstrip: ocs_fake: route: routing stopped at the limit of 7 grid visits" \
+    "stage|ocstrip: ocs_fake: order: no order of the fingers fits" \
+    "silent|Segmentation fault"; do
+    pending_list+="${row%%|*} bash tests/pending_case.sh '${row#*|}'"$'\n'
+    pending_misses+="# fake keeps 7 shared nodes"$'\n'"${row%%|*} $listed_line"$'\n'
+done
+run_case pending "$pending_list" "$pending_misses" env
+expect_status pending 1
+for name in equal fewer; do
+    if [[ $(outcome $name) == "   listed miss: fake keeps 7 shared nodes" ]]; then
+        pass "pending: $name is a listed miss"
+    else
+        fail "pending: $name is not a listed miss but '$(outcome $name)'"
+    fi
+done
+for name in more no_path unread visits stage silent; do
+    if [[ $(outcome $name) == "   FAIL (status 1, log: build/log/test.$name.log)" ]]; then
+        pass "pending: $name is a failure"
+    else
+        fail "pending: $name is not a failure but '$(outcome $name)'"
+    fi
+done
+expect_output pending "   | $listed_line"
+expect_output pending "   | test_fake: FAIL: ocs_fake is worse than signoff/pending: 80 shared nodes, more than 7"
+expect_output pending "   | test_fake: FAIL: ocs_fake failed in routing on a net with no path, not on shared nodes"
+expect_output pending "   | test_fake: FAIL: ocs_fake: cannot read the count of shared nodes from: routing failed in"
+expect_output pending "   | test_fake: FAIL: ocs_fake failed in routing with another message than the pending one: routing stopped"
+expect_output pending "   | test_fake: FAIL: ocs_fake failed at another stage than the pending routing failure: order: no order"
+expect_output pending "   | test_fake: FAIL: ocs_fake failed without an ocstrip message"
+expect_output pending "listed misses: 2"
+expect_output pending "0 passed, 6 failed"
+
+# Check the counts and the note in the logs of the listed misses, since the runner shows one line
+output=$work/build/log/test.equal.log
+expect_output equal "test_fake: ocs_fake keeps 7 shared nodes after 22 splits and 41 passes, and signoff/pending gives 7"
+reject_output equal "note:"
+output=$work/build/log/test.fewer.log
+expect_output fewer "test_fake: ocs_fake keeps 1 shared node after 22 splits and 41 passes, and signoff/pending gives 7"
+expect_output fewer "test_fake: note: ocs_fake keeps fewer shared nodes than its figure"
+for name in more no_path unread visits stage silent; do
+    output=$work/build/log/test.$name.log
+    reject_output $name "$listed_line"
+done
 
 # Count a test that is not listed and fails as a failure
 run_case unlisted_failure \
@@ -185,6 +263,24 @@ if diff <(grep -v '^running' "$work/jobs_1.output") <(grep -v '^running' "$work/
 else
     fail "three jobs report otherwise than one job"
 fi
+
+# Hold the job cap: two tests that take the same lock folder for a second never overlap under one
+# job, and do under two, which shows that the lock sees an overlap
+cap_test() {
+    local lock=$work/$1.lock
+    echo "bash -c 'mkdir $lock 2> /dev/null || { echo the lock is taken; exit 1; }; sleep 1; rmdir $lock'"
+}
+run_case cap_1 "first  $(cap_test cap_1)
+second $(cap_test cap_1)" "" env TEST_JOBS=1
+expect_status cap_1 0
+expect_output cap_1 "running 2 tests, at most 1 at a time"
+reject_output cap_1 "   | the lock is taken"
+expect_output cap_1 "2 passed, 0 failed"
+run_case cap_2 "first  $(cap_test cap_2)
+second $(cap_test cap_2)" "" env TEST_JOBS=2
+expect_status cap_2 1
+expect_output cap_2 "   | the lock is taken"
+expect_output cap_2 "1 passed, 1 failed"
 
 # Take one job a core by default, whatever OMP_NUM_THREADS says
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)

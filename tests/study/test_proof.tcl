@@ -85,7 +85,17 @@ test unparsed {an unclosed bracket fails} -body {
 
 test wrong_inputs {a compressor without CIN fails} -body {
     lassign [run_prover four_inputs {ocs_cmp42e_1 four_inputs}] status output report
-    list $status $report [string match "*ocs_cmp42e_1: inputs are*" $output]
+    list $status $report [string match "*ocs_cmp42e_1: compressor input CIN is missing*" $output]
+} -result {1 0 1}
+
+test extra_input {an adder with an input beyond A, B and CIN fails and names it} -body {
+    lassign [run_prover extra_input {ocs_fa_1 extra_input}] status output report
+    list $status $report [string match "*ocs_fa_1: input D is not one of the adder inputs (A, B and CIN)*" $output]
+} -result {1 0 1}
+
+test extra_output {a compressor with an output beyond SUM, CRY and COUT fails and names it} -body {
+    lassign [run_prover extra_output {ocs_cmp42e_1 extra_output}] status output report
+    list $status $report [string match "*ocs_cmp42e_1: output P is not one of the compressor outputs (SUM, CRY and COUT)*" $output]
 } -result {1 0 1}
 
 test missing_source {a cell folder without its source fails} -body {

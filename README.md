@@ -9,9 +9,9 @@ On a machine with the tools below, these two commands are the whole set-up:
     make          # netlists, layouts, LEF and Verilog of every cell, under build/
     make test     # the project's tests, the proof, drc and lvs of the test cells, then signoff run signoff/ocstrip.toml
 
-`make test` fails when any test or any sign-off run fails. `make test` draws the cells and the test cells JOBS at a time, and tests/run.sh runs the tests of tests/list side by side, at most TEST_JOBS at a time, and reports each in list order with its log in build/log. Both counts are one a core unless set. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only.
+`make test` fails when any test or any sign-off run fails. `make test` draws the cells and the test cells JOBS at a time, and tests/run.sh runs the tests of tests/list side by side, at most TEST_JOBS at a time, and reports each in list order with its log in build/log. Both counts are one a core unless set. The test cells named in the Makefile's CASES list are drawn under build/cases by `make cases` and judged with `signoff run signoff/cases.toml --only drc,lvs`. They never leave build/. Three more netlists in tests/cases/cells/ are not drawn by `make cases`: ocs_case_fa56 and ocs_case_tg2ser are drawn by their own tests, which are listed misses (tests/misses), and ocs_case_tgate is an input of tests/cells/test_input_gates.tcl only. A routing test that is a listed miss prints its listed line only when its cell keeps no more shared nodes than the figure of its row in signoff/pending, at the same stage, and fails with another line when it is worse. A listed test that passes fails the run, so that its row in tests/misses and its row in signoff/pending are removed in the same change.
 
-ocs_case_cmp42e, an even 4-2 compressor of 76 transistors, is a hierarchical xschem schematic of three ocs_xnx2_1 and one ocs_mux2t_1 instance and a carry stage (COUT and CRY as AOI gates with inverters), kept as a harder case beside the library's 60-transistor ocs_cmp42e_1. `make cases` netlists it into build/cases/netlist with `views/netlist.sh CELL OUTDIR FOLDER`, and tests/cells/test_cmp42e_case.sh simulates that netlist in all 32 input states against its Verilog model and the plan's function. It is not routed, even with the counts that ocstrip gives 76 fingers, so tests/ocstrip/test_cmp42e.sh draws it as a listed miss, and its drc and lvs in signoff/cases.toml and its logic in signoff/cases_logic.toml (run by `make test` with `--only logic`) stand open in signoff/pending. `make views` copies the built views into cells/NAME/, where they are committed.
+ocs_case_cmp42e, an even 4-2 compressor of 76 transistors, is a hierarchical xschem schematic of three ocs_xnx2_1 and one ocs_mux2t_1 instance and a carry stage (COUT and CRY as AOI gates with inverters), kept as a harder case beside the library's 60-transistor ocs_cmp42e_1. `make cases` netlists it into build/cases/netlist with `views/netlist.sh CELL OUTDIR FOLDER`, and tests/cells/test_cmp42e_case.sh checks that it flattens to 76 transistors and that its Verilog model is the plan's even compressor in all 32 input states. Its schematic is compared with that model only by its logic check in signoff/cases_logic.toml, which stays open until the case routes. It is not routed, even with the counts that ocstrip gives 76 fingers, so tests/ocstrip/test_cmp42e.sh draws it as a listed miss, and its drc and lvs in signoff/cases.toml and its logic in signoff/cases_logic.toml (run by `make test` with `--only logic`) stand open in signoff/pending. `make views` copies the built views into cells/NAME/, where they are committed.
 
 Every target runs one Python, `$PYTHON_EXE` where it is set and python3 otherwise, and it must carry the klayout module. The tests pass with the system python3 (klayout 0.30.8) and with `$PYTHON_EXE` (klayout 0.30.12). Set `PYTHON=...` on the make command line to choose another. Every target also sets PDK=ihp-sg13g2 for the programs it starts, because the kit's ngspice and Magic set-up read PDK and the shell may name another kit.
 
@@ -22,7 +22,7 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/i
 | `signoff` | sign-off of every cell: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt |
 | Magic 8.3 | the synthesiser, GDS and LEF output |
 | xschem 3.4 | netlists from the schematics |
-| ngspice | the bench in benches/, run by `signoff`, the compressor tests and the timed transient (benches/big_transient.sh) |
+| ngspice | the benches in benches/, run by `signoff`, and the timed transient (benches/big_transient.sh) |
 | Python 3 with the klayout module | the rule table, the row template and ladder tests |
 | pgrep (procps) | the test of ocstrip/run.sh under a signal |
 | tclsh 8.6, Icarus Verilog | unit tests, the proof, the Verilog check and the compressor models |
@@ -47,7 +47,7 @@ The full adder and the compressor are built on the XOR/XNOR module with its NAND
 | ocs_fa_1 | module of A and B (X, XN, M), an inverter to CN, a transmission-gate pair selected by CIN between X and XN with an inverter to SUM, and COUT = !(M (CN + XN)) as an OAI21 |
 | ocs_cmp42e_1 | modules of A and B (X1, MAB) and of C and D (X2, MCD), a third module of X1 and X2 (P, PN, M3), COUT = !(MAB MCD M3) as a NAND3, a gate pair selected by CIN between P and PN with an inverter to SUM, and CRY = !(P CN + PN (MAB + MCD)) as a 10-transistor AOI |
 
-Every output is driven by a static CMOS gate, and the transmission gates pass only nodes that such gates drive. tests/cells/test_cmp42e_cell.sh simulates the compressor's schematic netlist in ngspice in all 32 input states at the typical (1.2 V, 25 C) and slow (ss, 1.08 V, 125 C) corners, and `signoff`'s logic check does the same on the extracted layouts of all four cells.
+Every output is driven by a static CMOS gate, and the transmission gates pass only nodes that such gates drive. tests/cells/test_cmp42e_cell.sh checks that the compressor's schematic flattens to 60 transistors and that its functions, through the Verilog view, are the plan's even compressor in all 32 input states. `signoff`'s logic check simulates the extracted layouts of all four cells in ngspice in every input state at the typical (1.2 V, 25 C) and slow (ss, 1.08 V, 125 C) corners.
 
 The Yosys widths are the mapping of the cell's Verilog view (build/verilog/NAME.v) onto sg13g2_stdcell with `yosys -p "read_verilog NAME.v; synth -top NAME; abc -liberty LIB; stat -liberty LIB"`, LIB being the kit's sg13g2_stdcell_typ_1p20V_25C.lib, in Yosys 0.69 on 2026-12-21: 50.80 um2 (28 sites) for the full adder, as two xnor2_1, o21ai_1, nand2_1 and inv_1, and 121.53 um2 (67 sites, 12 cells) for the compressor. The figures given when the cells were planned, 27 and 64 sites, were not reproduced with this command. The compressor is 1.64 times its mapping, because its 60 transistors cross more nets at a column boundary than the router's tracks hold and the router widens it by 23 split sites (doc/routing.rst). It routes only with the larger counts that ocstrip gives a cell of more than 30 fingers.
 
@@ -55,11 +55,18 @@ One characterisation transient of the compressor's extracted netlist, seven copi
 
 ### The proof
 
-`make proof` runs study/proof.tcl over cells/. For every compressor (a cell named ocs_cmp42*, with inputs A, B, C, D and CIN and outputs SUM, CRY and COUT) it evaluates the functions of cells/NAME/NAME.tcl on all 32 input vectors, checks that SUM + 2 (CRY + COUT) equals the count of ones, and checks that COUT does not depend on CIN. For every full adder (ocs_fa_*, inputs A, B and CIN) it checks SUM + 2 COUT on all 8 vectors. It fails on a missing NAME.tcl, a missing or unparsed function, pins other than the kind's, and any vector that breaks the identity, naming the cell and the vector, and it writes build/report/proof.txt only when every cell passes. tests/study/test_proof.tcl holds a case of each, with the cells under test written from tests/cases/proof/.
+`make proof` runs study/proof.tcl over cells/. For every compressor (a cell named ocs_cmp42*, with inputs A, B, C, D and CIN and outputs SUM, CRY and COUT) it evaluates the functions of cells/NAME/NAME.tcl on all 32 input vectors, checks that SUM + 2 (CRY + COUT) equals the count of ones, and checks that COUT does not depend on CIN. For every full adder (ocs_fa_*, inputs A, B and CIN) it checks SUM + 2 COUT on all 8 vectors. It fails on a missing NAME.tcl, a missing or unparsed function, a missing pin or one other than the kind's, naming the cell and the pin, and any vector that breaks the identity, naming the cell and the vector, and it writes build/report/proof.txt only when every cell passes. tests/study/test_proof.tcl holds a case of each, with the cells under test written from tests/cases/proof/.
 
 ### Planted faults
 
-Two [[fault]] entries in signoff/ocstrip.toml guard the compressor. tests/faults/cmp42e_cin_swap.patch exchanges CIN and A at the compressor's inputs in its schematic, and its build (`make build/mag/ocs_cmp42e_1.mag`) redraws that cell alone, which must fail `logic`. tests/faults/cmp42e_function_swap.patch makes the same exchange in the cell's functions, which must fail `make proof`.
+Each [[fault]] entry in signoff/ocstrip.toml plants a patch from tests/faults/ in a copy of the project, and its build redraws the one cell that shows it.
+
+| Fault | Patch | Build | Must fail |
+|---|---|---|---|
+| CIN and A exchanged at the compressor's inputs in its schematic | cmp42e_cin_swap.patch | `make build/mag/ocs_cmp42e_1.mag` | `logic` |
+| the same exchange in the compressor's functions | cmp42e_function_swap.patch | none | `make proof`, with "COUT depends on CIN" |
+| the VDD rail's top edge drawn 0.005 um low in ocstrip/draw.tcl | draw_vdd_rail_low.patch | `make build/mag/ocs_xnx2_1.mag` | `make check-drawn`, the drawn cells against the row template |
+| P7's gate moved from CIN to CN in ocs_fa_1, a diode-connected PMOS that draws about 146 uA with CIN high | fa_p7_gate_cn.patch | `make build/mag/ocs_fa_1.mag` | the spec row fa_idd_max |
 
 ## How a cell is drawn
 
@@ -124,11 +131,11 @@ A netlist that ocstrip cannot draw stops the layout stage with `ocstrip: CELL: S
 
 The ratio column is the drawn width over the kit's width in sites of 0.48 um, and the seconds column is a benchmark figure only. The last line gives the drawn and clean counts out of all cells and out of those ocstrip accepts, the median ratio of the clean cells, the wall time and a hash of the ocstrip sources that were drawn. The report is replaced only when a run completes.
 
-The run of 2026-12-21 on this project's 8-core machine (`make ladder LADDER_WORKERS=6`, ocstrip sources 90b329c409af, with the split and visit counts that grow with a cell's fingers) took 19 min 19 s, while `make` drew ocs_cmp42e_1 beside it, and ended with this summary:
+The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The committed report is from the run of 2026-12-21 on the 8-core machine (`make ladder LADDER_WORKERS=6`, ocstrip sources 90b329c409af, 19 min 19 s beside a `make`), which ended with this summary:
 
     drawn 64 of 84 (64 of 73 accepted), clean 64 of 84 (64 of 73 accepted), median width ratio 1.43 over clean cells, break count the plan's on all 64 drawn, wall time 1159 s
 
-Every drawn cell was clean, and every width and break count is that of the run of sources 2614f133df85, because the counts change only for cells of more than 30 fingers. The nine that were not routed are the flip-flops of 32 to 48 devices, and signoff/pending lists them. Eight of them now end with shared nodes after 15 to 20 splits and 39 to 66 passes, after 176 to 436 s each, where they ended at 2,000,000 visits before, and dfrbpq_2 ends at its 2,911,407 visits. mux4_1 is drawn in 51 sites after 12 splits. The plan_breaks column is the plan's break count, taken from the order that each .order report lists, and split_columns counts the split-gate columns. The run before the stage ordering (sources 929ced981ba0) had 63 cells clean with a median ratio of 1.44 and widths that add to 914 sites; the same 63 add to 921 here, because ebufn_2 is 2 sites narrower (14) and slgcp_1 9 sites wider (41, after 8 splits, where it took 32 after 3), which signoff/pending lists. Splits over the whole ladder went from 3 (slgcp_1) to 20 (slgcp_1 8, mux4_1 12). Before fingers of unequal width shared diffusion and before split-gate columns (sources fc8d457035a7) the widths of the 63 added to 1020. The widest ratios are mux4_1 (2.43), slgcp_1 (2.41) and einvn_8 (2.27). Of the 64 clean cells, 45 have no break, and their median ratio is 1.40.
+Every drawn cell was clean. The nine cells that were not routed are flip-flops of 32 to 48 devices, and signoff/pending lists them with their figures. The widest ratios are mux4_1 (2.43, 51 sites after 12 splits), slgcp_1 (2.41) and einvn_8 (2.27). Of the 64 clean cells, 45 have no break, and their median ratio is 1.40.
 
 The ratio to the kit's hand layouts is a figure, not a bound, because the plan's pitch model cannot reach the kit's widths. Poly lines sit on the 0.48 um site grid, so a contacted node costs two sites (0.96 um), where the kit's hand cells place gates 0.51 um apart across a contact. The bound is the least width of the pitch model itself (1, 2 or 3 sites a boundary), found by the same exact search over pairings, orders and orientations as the break count. It stands open in signoff/pending (benchmark:ladder_width_floor) until the exact peer computes it.
 
@@ -136,4 +143,16 @@ The ratio to the kit's hand layouts is a figure, not a bound, because the plan's
 
 signoff/ocstrip.toml lists the cells and the views, and includes the locked limits in signoff/ocstrip.limits.toml (a copy of the shared lock). Its [[rebuilt]] entries compare each committed view in cells/ with the one just built, so every generator is deterministic. Magic's timestamp in the .mag is fixed to one constant, and the template's pSD box is written into the .mag as the MASKHINTS_PSD property, which Magic 8.3.629 does not save by itself.
 
-The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst.
+Beside the drawn checks, the configuration holds [[spec]] rows that `signoff` judges on the extracted netlists at both corners:
+
+| Rows | Bench | Bound |
+|---|---|---|
+| mux_driver_shift | benches/mux_driver.sp | the S-to-X delay of ocs_mux2t_1 moves by at most 2 ps when A1 is driven through 4 kohm |
+| xnx2_idd_max, mux2t_idd_max, fa_idd_max, cmp42e_idd_max | benches/idd_static.sp | the static VDD current of each cell in its worst input state, at most 1.5 times the cell's transistor count times the kit's leakiest drive-1 combinational cell per transistor at slow_1p08V_125C (223.2 pA, from sg13g2_dlygate4sd3_1) |
+| xnx2_width, mux2t_width, fa_width, cmp42e_width | none (the cell's width_um, its bounding box with the NWell 0.24 um past each side) | each cell's present width, so that a cell grows only by a change of its row |
+
+The static-current bench steps every cell through all its input states, holds each for 50 us and averages the current over the last 10 us, because a node left between two off devices (n3 of ocs_xnx2_1 with A and B high) charges through leakage alone for about 30 us at 25 C. `$PYTHON benches/idd_bound.py` reads the kit's Liberty and CDL and prints the per-transistor figures and each cell's bound. The worst states measured at slow_1p08V_125C were 1.42 nA (ocs_xnx2_1), 1.99 nA (ocs_mux2t_1), 3.16 nA (ocs_fa_1) and 6.75 nA (ocs_cmp42e_1), by `signoff sim signoff/ocstrip.toml idd_static` on 2026-12-21 on the layouts of main at bd1773b.
+
+tests/tech/test_drawn.py compares the rails, the NWell box, the tie Activ strips and the pSD boxes of every drawn cell in build/gds with the numbers of tech/template.tcl, exactly on the 0.005 um grid. Its pSD outline check stays a listed miss, because every cell carries pSD 0.005 um past the template's PMOS box at both ends: Magic grows pSD by 0.18 um from a P diffusion that ends 0.105 um inside the cell edge.
+
+The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. doc/budget.md gives the time of each step of CI with the runs that measured it.
