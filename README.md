@@ -151,7 +151,7 @@ Beside the drawn checks, the configuration holds [[spec]] rows that `signoff` ju
 | xnx2_idd_max, mux2t_idd_max, fa_idd_max, cmp42e_idd_max | benches/idd_static.sp | the static VDD current of each cell in its worst input state, at most 1.5 times the cell's transistor count times the kit's leakiest drive-1 combinational cell per transistor at slow_1p08V_125C (223.2 pA, from sg13g2_dlygate4sd3_1) |
 | xnx2_width, mux2t_width, fa_width, cmp42e_width | none (the cell's width_um, its bounding box with the NWell 0.24 um past each side) | each cell's present width, so that a cell grows only by a change of its row |
 
-The static-current bench steps every cell through all its input states, holds each for 50 us and averages the current over the last 10 us, because a node left between two off devices (n3 of ocs_xnx2_1 with A and B high) charges through leakage alone for about 30 us at 25 C. `$PYTHON benches/idd_bound.py` reads the kit's Liberty and CDL and prints the per-transistor figures and each cell's bound. The worst states measured at slow_1p08V_125C were 1.42 nA (ocs_xnx2_1), 1.99 nA (ocs_mux2t_1), 3.16 nA (ocs_fa_1) and 6.75 nA (ocs_cmp42e_1), by `signoff sim signoff/ocstrip.toml idd_static` on 2026-12-21 on the layouts of main at bd1773b.
+The static-current bench steps every cell through all its input states, holds each for 50 us and averages the current over the last 10 us, because a node left between two off devices (n3 of ocs_xnx2_1 with A and B high) charges through leakage alone for about 30 us at 25 C. `$PYTHON benches/idd_bound.py` reads the kit's Liberty and CDL and prints the per-transistor figures and each cell's bound, and tests/benches/test_idd_bound.py checks its pick and conversion on small Liberty files and compares its bounds on the kit with the spec rows. The worst states measured at slow_1p08V_125C were 1.42 nA (ocs_xnx2_1), 1.99 nA (ocs_mux2t_1), 3.16 nA (ocs_fa_1) and 6.75 nA (ocs_cmp42e_1), by `signoff sim signoff/ocstrip.toml idd_static` on 2026-12-21 on the layouts of main at bd1773b.
 
 tests/tech/test_drawn.py compares the rails, the NWell box, the tie Activ strips and the pSD boxes of every drawn cell in build/gds with the numbers of tech/template.tcl, exactly on the 0.005 um grid. Its pSD outline check stays a listed miss, because every cell carries pSD 0.005 um past the template's PMOS box at both ends: Magic grows pSD by 0.18 um from a P diffusion that ends 0.105 um inside the cell edge.
 
