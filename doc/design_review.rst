@@ -404,7 +404,7 @@ Summary
    * - T10
      - CI on two cores is not measured by the project
      - breaks a requirement
-     - fixed
+     - measured, three lines open
      - doc/budget.md, from clean-clone runs on two and eight cores
    * - P1
      - Metal1 beside a rail over more than 1 um needs M1.e
@@ -745,5 +745,5 @@ T9 Style
    benches/big_transient.sh and tests/cells/levels.sh began with usage and summary text, the README's ladder section and this page's opening carried run history, and a comment in order::run told how the search used to work. Each was reworded.
 
 T10 CI on two cores
-   A clean clone of bd1773b on two cores of a loaded machine passed in 57 minutes, 33 of them in tests/ocstrip/test_worst.sh. doc/budget.md gives each step's time on two and eight cores with the runs that measured it.
+   A clean clone of bd1773b on two cores of a loaded machine passed in 57 minutes, 33 of them in tests/ocstrip/test_worst.sh. ``make test`` now prints each step's time and the runner each test's. With the repairs, a clean clone on two cores of an otherwise idle machine passed in 1673 s and one on eight cores in 1363 s, and doc/budget.md gives each step against the plan's lines. The unit tests (617 to 750 s, test_worst.sh alone 616 to 645 s), the layouts (278 to 292 s) and, on eight cores, the sign-off run (468 s) are past their lines, which stays open as roadmap:ci:budget_lines.
 

@@ -62,28 +62,7 @@ def project_template():
 
 
 def read_cell(path, name):
-    if not os.path.isfile(path):
-        raise DrawnError(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise DrawnError(f"{path}: cannot read GDS: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise DrawnError(f"{path}: GDS holds no cell {name}")
-
-    # Copy each layer of the cell and its children into a flat region
-    # Under klayout 0.30.8 a region built on the iterator can still refer to the layout, which is
-    # freed when this returns, so a layer of one shape came back empty.
-    regions = {}
-    for layer_name, (layer, datatype) in LAYERS.items():
-        region = db.Region()
-        index = layout.find_layer(layer, datatype)
-        if index is not None:
-            region.insert(cell.begin_shapes_rec(index))
-        regions[layer_name] = region.merged()
-    return layout.dbu, regions
+    return test_template.read_regions(path, name, LAYERS, DrawnError)
 
 
 # Template boxes

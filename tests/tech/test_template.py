@@ -168,24 +168,33 @@ def full_width_bands(region, left, right):
     return result
 
 
-def read_gds(path):
+def read_regions(path, name, layers, error=KitError):
     if not os.path.isfile(path):
-        raise KitError(f"{path}: GDS file not found")
+        raise error(f"{path}: GDS file not found")
     layout = db.Layout()
     try:
         layout.read(path)
-    except RuntimeError as error:
-        raise KitError(f"{path}: cannot read GDS: {error}")
-    cell = layout.cell(CELL)
+    except RuntimeError as problem:
+        raise error(f"{path}: cannot read GDS: {problem}")
+    cell = layout.cell(name)
     if cell is None:
-        raise KitError(f"{path}: GDS holds no cell {CELL}")
+        raise error(f"{path}: GDS holds no cell {name}")
 
-    # Collect the layers of the cell and its children
+    # Copy each layer of the cell and its children into a flat region
+    # Under klayout 0.30.8 a region built on the iterator can still refer to the layout, which is
+    # freed when the caller drops it, so a layer of one shape came back empty.
     regions = {}
-    for name, (layer, datatype) in LAYERS.items():
+    for layer_name, (layer, datatype) in layers.items():
+        region = db.Region()
         index = layout.find_layer(layer, datatype)
-        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        regions[name] = region.merged()
+        if index is not None:
+            region.insert(cell.begin_shapes_rec(index))
+        regions[layer_name] = region.merged()
+    return layout.dbu, regions
+
+
+def read_gds(path):
+    dbu, regions = read_regions(path, CELL, LAYERS)
     boundary = regions["prBoundary"]
     if boundary.is_empty():
         raise KitError(f"{path}: cell {CELL} has no prBoundary 189/4 shape")
@@ -194,7 +203,7 @@ def read_gds(path):
     box = boundary.bbox()
 
     def um(values):
-        return tuple(round(value * layout.dbu, 6) for value in values)
+        return tuple(round(value * dbu, 6) for value in values)
 
     return {
         "boundary": um((box.left, box.bottom, box.right, box.top)),
